@@ -1,0 +1,58 @@
+# ============================================================================
+# Makefile  build, simulate and test the Radsil channel
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := radsil_ota radsil_cmfb radsil_capfb radsil_pseudores radsil_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG   := signoff/radsil.toml
+CORNER   ?= tt
+PYTHON   ?= python3
+
+# xschem needs a writable settings folder, and memory undo to run in parallel
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+               --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlist typical bench test check signoff clean
+.DELETE_ON_ERROR:
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(XSCHEM_HOME)/.xschem build/xschem
+	$(XSCHEM) -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt line"; exit 1; }
+
+# ============================================================================
+# Simulation
+# ============================================================================
+
+# one bench at one corner while designing: make bench BENCH=ac CORNER=tt
+bench: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the whole channel at typical
+typical: netlist
+	for b in function ac noise supply; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# project tests, then signoff run on every configuration
+check: netlist
+	scripts/check.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+* ----------------------------------------------------------------------------
+* pseudores.sp  pseudo-resistance, restore resistance and hold time
+* ----------------------------------------------------------------------------
+.option gmin=1e-18 num_threads=1 method=gear
+
+xbias  en ib_ota ib_cmfb ib_pr vdd 0  radsil_bias
+xpr    sp sn outp outn ib_pr en vdd 0  radsil_pseudores
+vdd    vdd   0  {vdd}
+* EN: 10 us low at 100 us, and a step source that holds it low for an op
+.csparam vsupply={vdd}
+ven    enx   enlow  pwl(0 {vdd} 100u {vdd} 100.01u 0 110u 0 110.01u {vdd})
+venlow enlow 0  0
+ren    enx   en  1k
+
+* OTA and CMFB loads on the bias, as diodes of their kind
+xlota  ib_ota  ib_ota  vdd vdd  sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xlcmfb ib_cmfb ib_cmfb vdd vdd  sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
+* outputs held at VOCM; 10 mV across each element, in both directions
+vop    outp  0  0.7
+von    outn  0  0.7
+vsp    sp    0  0.69
+vsn    sn    0  0.71
+
+.control
+set num_threads=1
+save vsp#branch vsn#branch
+
+* elements in use: EN high and the hold long over
+op
+let rpr_p = 0.01 / vsp#branch
+let rpr_n = -0.01 / vsn#branch
+print rpr_p rpr_n
+let rpr_ohm = rpr_p
+print rpr_ohm
+let rpr_ohm = rpr_n
+print rpr_ohm
+
+* restore: EN low turns the elements fully on
+alter venlow dc=-$&vsupply
+op
+let restore_p = 0.01 / vsp#branch
+let restore_n = -0.01 / vsn#branch
+let restore_ohm = restore_p
+print restore_ohm
+let restore_ohm = restore_n
+print restore_ohm
+
+* hold: EN low for 10 us, then the time until the elements are released
+alter venlow dc=0
+save xpr.rst
+tran 10u 40m 0 20u
+let half = vsupply / 2
+meas tran t_release when v(xpr.rst)=$&half fall=last
+let hold_ms = (t_release - 110u) * 1000
+print hold_ms
+.endc
+.end

@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* channel.spice  behavioural stand-in with known figures, for bench tests
+* ----------------------------------------------------------------------------
+* Differential gain GAIN with one high-pass pole FLOW and one low-pass pole
+* FHIGH, common-mode gain GCM at every frequency above FLOW, and a fixed
+* differential output offset VOS. It draws VDD / RSUPPLY from the supply.
+* Its resistors are noiseless.
+
+.param gain=100 flow=0.3 fhigh=20k gcm=0.01 vos=5m rsupply=36k
+
+.subckt radsil elp eln outp outn vocm en vdd vss
+* differential path
+edif  dif  0  elp eln  1
+chpd  dif  hpd  1u
+rhpd  hpd  0    {1 / (6.283185307 * flow * 1u)}  noisy=0
+ebuf  buf  0  hpd 0  1
+rlpd  buf  lpd  1k  noisy=0
+clpd  lpd  0    {1 / (6.283185307 * fhigh * 1k)}
+
+* common-mode path
+bcm   cm   0  v = (v(elp) + v(eln)) / 2
+chpc  cm   hpc  1u
+rhpc  hpc  0    {1 / (6.283185307 * flow * 1u)}  noisy=0
+
+* supply
+rsup  vdd  vss  {rsupply}  noisy=0
+
+bp    outp 0  v = v(vocm) + (gain * v(lpd) + vos) / 2 + gcm * v(hpc) / 2
+bn    outn 0  v = v(vocm) - (gain * v(lpd) + vos) / 2 - gcm * v(hpc) / 2
+.ends radsil

@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------------
+# test_benches.py  the channel benches' measurements on stand-ins
+# ----------------------------------------------------------------------------
+"""Each bench runs unchanged on a behavioural stand-in whose figures are known.
+
+The stand-ins replace netlist/radsil.spice in a scratch copy of the project,
+so what is tested is the bench's own measurement: stimulus, probes and the
+arithmetic of its .control block.
+"""
+
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STANDINS = ROOT / "tests" / "cases" / "standins"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+GAIN, FLOW, FHIGH, GCM, VOS = 100.0, 0.3, 20e3, 0.01, 5e-3
+
+
+def run_bench(tmp_path, bench, params=""):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "netlist").mkdir()
+    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
+    standin = (STANDINS / "channel.spice").read_text() + (STANDINS / "loop.spice").read_text()
+    (tmp_path / "netlist" / "radsil.spice").write_text(standin)
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    deck = tmp_path / "benches" / f"{bench}.sp"
+    # overrides go last, after the stand-in's own .param lines
+    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
+    deck.write_text(f"{title}\n.param vdd=1.8\n{body}")
+    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def bandpass(f):
+    return GAIN * (f / FLOW) / math.hypot(1, f / FLOW) / math.hypot(1, f / FHIGH)
+
+
+def test_ac(tmp_path):
+    figures = run_bench(tmp_path, "ac")
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(bandpass(100)), abs=0.01)
+    assert figures["f_low_hz"] == pytest.approx(FLOW, rel=0.02)
+    assert figures["f_high_hz"] == pytest.approx(FHIGH, rel=0.02)
+
+
+def test_ac_halved_gain(tmp_path):
+    figures = run_bench(tmp_path, "ac", ".param gain=50")
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(bandpass(100) / 2), abs=0.01)
+
+
+def test_function(tmp_path):
+    figures = run_bench(tmp_path, "function")
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(bandpass(100)), abs=0.05)
+
+
+def test_offset_both_signs(tmp_path):
+    (tmp_path / "plus").mkdir()
+    figures = run_bench(tmp_path / "plus", "offset")
+    assert figures["vos_out_mv"] == pytest.approx(VOS * 1e3, rel=1e-3)
+    assert figures["out_cm_v"] == pytest.approx(0.7, abs=1e-6)
+    (tmp_path / "minus").mkdir()
+    figures = run_bench(tmp_path / "minus", "offset", ".param vos=-12m")
+    assert figures["vos_out_mv"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_cmrr(tmp_path):
+    figures = run_bench(tmp_path, "cmrr")
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(bandpass(50) / GCM), abs=0.05)
+    assert figures["adm_db"] == pytest.approx(20 * math.log10(bandpass(50)), abs=0.05)
+
+
+def test_cmrr_worse_common_mode(tmp_path):
+    figures = run_bench(tmp_path, "cmrr", ".param gcm=0.1")
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(bandpass(50) / 0.1), abs=0.05)
+
+
+def test_noise_of_the_sources_alone(tmp_path):
+    # the stand-in is noiseless, so only the two 10 kohm electrodes remain
+    figures = run_bench(tmp_path, "noise")
+    kelvin = 300.15
+    expected = math.sqrt(4 * 1.380649e-23 * kelvin * 20e3 * (500 - 1))
+    assert figures["vn_in_uvrms"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+def loop_margin(gain, pole1, pole2):
+    f = np.logspace(0, 9, 200001)
+    t = gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
+    crossing = np.nonzero(np.abs(t) < 1)[0][0]
+    return 180 + np.degrees(np.angle(t[crossing])), f[crossing]
+
+
+@pytest.mark.parametrize("params", ["", ".param adm=300 acm=1000 pd2=50k pc2=500k"])
+def test_stb_both_loops(tmp_path, params):
+    values = {"adm": 1000, "pd1": 100, "pd2": 200e3, "acm": 300, "pc1": 1e3, "pc2": 2e6}
+    for name, value in re.findall(r"(\w+)=([\w.]+)", params):
+        values[name] = float(value.replace("k", "e3"))
+    figures = run_bench(tmp_path, "stb", params)
+    pm, ugf = loop_margin(values["adm"], values["pd1"], values["pd2"])
+    cmfb_pm, cmfb_ugf = loop_margin(values["acm"], values["pc1"], values["pc2"])
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+    assert figures["cmfb_pm_deg"] == pytest.approx(cmfb_pm, abs=0.5)
+    assert figures["cmfb_ugf_hz"] == pytest.approx(cmfb_ugf, rel=0.02)
+
+
+def test_ac_corner_outside_the_sweep_prints_no_figure(tmp_path):
+    figures = run_bench(tmp_path, "ac", ".param fhigh=1e8")
+    assert "f_high_hz" not in figures
+    assert figures["f_low_hz"] == pytest.approx(FLOW, rel=0.02)
+
+
+def test_stb_loop_below_unity_prints_no_margin(tmp_path):
+    figures = run_bench(tmp_path, "stb", ".param adm=0.5")
+    assert "pm_deg" not in figures
+    assert "ugf_hz" not in figures
+
+
+def test_supply(tmp_path):
+    figures = run_bench(tmp_path, "supply", ".param rsupply=18k")
+    assert figures["idd_ua"] == pytest.approx(1.8 / 18e3 * 1e6, rel=1e-3)
+
+
+def test_restore_gain_and_offset(tmp_path):
+    # a corner at 50 Hz lets the step die out before the last two periods
+    figures = run_bench(tmp_path, "restore", ".param flow=50 vos=-7m")
+    gain = GAIN * 2 / math.sqrt(5) / math.hypot(1, 100 / FHIGH)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.05)
+    assert figures["vos_out_mv"] == pytest.approx(7.0, abs=0.5)
+
+
+def run_startup(tmp_path, params=""):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "netlist").mkdir()
+    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
+    shutil.copy(STANDINS / "startup.spice", tmp_path / "netlist" / "radsil.spice")
+    title, body = (ROOT / "benches" / "startup.sp").read_text().split("\n", 1)
+    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
+    deck = tmp_path / "benches" / "startup.sp"
+    deck.write_text(f"{title}\n.param vdd=1.8\n{body}")
+    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, run.stdout.splitlines()) if m}
+
+
+def test_startup_common_mode_is_later(tmp_path):
+    figures = run_startup(tmp_path)
+    assert figures["settle_ramp_us"] == pytest.approx(10 + 50 * math.log(0.7 / 0.02), abs=2)
+    assert figures["settle_en_us"] == pytest.approx(50 * math.log(0.2 / 0.02), abs=2)
+    assert figures["settle_us"] == pytest.approx(figures["settle_ramp_us"], abs=1e-6)
+    assert figures["icore_ua"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_startup_core_is_later(tmp_path):
+    figures = run_startup(tmp_path, ".param tcore=100u tcm=10u")
+    assert figures["settle_ramp_us"] == pytest.approx(10 + 100 * math.log(10), abs=2)
+    assert figures["settle_en_us"] == pytest.approx(100 * math.log(10), abs=2)
+    assert figures["settle_us"] == pytest.approx(figures["settle_ramp_us"], abs=1e-6)
