@@ -51,7 +51,7 @@ print restore_ohm
 * hold: EN low for 10 us, then the time until the elements are released
 alter venlow dc=0
 save xpr.rst
-tran 10u 40m 0 20u
+tran 10u 80m 0 20u
 let half = vsupply / 2
 meas tran t_release when v(xpr.rst)=$&half fall=last
 let hold_ms = (t_release - 110u) * 1000

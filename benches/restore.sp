@@ -12,17 +12,17 @@ vdd    vdd   0  {vdd}
 venx   enx   0  pwl(0 {vdd} 3m {vdd} 3.00001m 0 3.01m 0 3.01001m {vdd})
 
 * 200 mV differential step at 1 ms on 200 mV of DC, and a 2 mV peak-to-peak
-* differential sine at 100 Hz from 20 ms, after the hold. A sine running
+* differential sine at 100 Hz from 40 ms, after the hold. A sine running
 * through the release would be sampled there and read as offset.
 vstpp  srcp  sinp  pwl(0 0 1m 0 1.00001m 0.1)
 vstpn  srcn  sinn  pwl(0 0 1m 0 1.00001m -0.1)
-vsinp  sinp  0  sin(1.0  0.5m 100 20m)
-vsinn  sinn  0  sin(0.8 -0.5m 100 20m)
+vsinp  sinp  0  sin(1.0  0.5m 100 40m)
+vsinn  sinn  0  sin(0.8 -0.5m 100 40m)
 
 .control
 set num_threads=1
 save outp outn srcp srcn
-tran 20u 50m 0 20u
+tran 20u 70m 0 20u
 
 * over the last two periods, long after the hold
 let wt = 2 * pi * 100 * time
@@ -32,11 +32,11 @@ let out_sin = out_diff * sin(wt)
 let out_cos = out_diff * cos(wt)
 let in_sin = in_diff * sin(wt)
 let in_cos = in_diff * cos(wt)
-meas tran out_s integ out_sin from=30m to=50m
-meas tran out_c integ out_cos from=30m to=50m
-meas tran in_s integ in_sin from=30m to=50m
-meas tran in_c integ in_cos from=30m to=50m
-meas tran out_dc avg out_diff from=30m to=50m
+meas tran out_s integ out_sin from=50m to=70m
+meas tran out_c integ out_cos from=50m to=70m
+meas tran in_s integ in_sin from=50m to=70m
+meas tran in_c integ in_cos from=50m to=70m
+meas tran out_dc avg out_diff from=50m to=70m
 let gain_db = db(sqrt(out_s^2 + out_c^2) / sqrt(in_s^2 + in_c^2))
 let vos_out_mv = abs(out_dc) * 1000
 print gain_db vos_out_mv

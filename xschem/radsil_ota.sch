@@ -75,21 +75,21 @@ C {lab_pin.sym} 280 300 0 0 {name=l26 lab=bias_sink}
 C {lab_pin.sym} 320 330 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l28 lab=vss}
 T {Output branches} 800 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=Mtopn L=10 W=14 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=Mtopn L=5 W=7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -370 0 1 {name=l29 lab=top_n}
-C {lab_pin.sym} 880 -400 0 0 {name=l30 lab=ib}
+C {lab_pin.sym} 880 -400 0 0 {name=l30 lab=cmc}
 C {lab_pin.sym} 920 -430 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 920 -400 0 1 {name=l32 lab=vdd}
-T {fixed top half: one ib unit} 860 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=Mtopp L=10 W=14 nf=1 mult=1
+T {top source, both halves on cmc: twice the CMFB transconductance} 860 -475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=Mtopp L=5 W=7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -370 0 1 {name=l33 lab=top_p}
-C {lab_pin.sym} 1380 -400 0 0 {name=l34 lab=ib}
+C {lab_pin.sym} 1380 -400 0 0 {name=l34 lab=cmc}
 C {lab_pin.sym} 1420 -430 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1420 -400 0 1 {name=l36 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=Mcmcn L=5 W=7 nf=1 mult=1
@@ -100,7 +100,7 @@ C {lab_pin.sym} 920 -220 0 1 {name=l37 lab=top_n}
 C {lab_pin.sym} 880 -250 0 0 {name=l38 lab=cmc}
 C {lab_pin.sym} 920 -280 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 920 -250 0 1 {name=l40 lab=vdd}
-T {steered top half: small gate keeps the cmc pole high} 860 -325 0 0 0.2 0.2 {}
+T {second half: small gates keep the cmc pole high} 860 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -250 0 0 {name=Mcmcp L=5 W=7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -278,7 +278,7 @@ C {lab_pin.sym} -470 830 0 0 {name=l120 lab=nbias}
 C {lab_pin.sym} -430 860 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} -430 830 0 0 {name=l122 lab=vss}
 T {1:10 of the sink diode} -410 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 830 0 0 {name=MPT1 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -300 830 0 0 {name=MPT1 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -295,7 +295,7 @@ C {lab_pin.sym} -130 380 0 0 {name=l127 lab=tm1}
 C {lab_pin.sym} -170 350 0 0 {name=l128 lab=tbias}
 C {lab_pin.sym} -130 320 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} -130 350 0 0 {name=l130 lab=vdd}
-T {four in series, 1:256: 40 pA into the timer cap} -110 305 0 0 0.2 0.2 {}
+T {four in series, 1:512 of the timer diode} -110 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -150 470 0 0 {name=MPT3 L=16 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -324,7 +324,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 950 0 0 {name=CT model=cap_mim_m3_1 W=14 L=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {lab_pin.sym} 0 920 0 0 {name=l143 lab=vt}
 C {lab_pin.sym} 0 980 0 0 {name=l144 lab=vss}
-T {timer cap 8 pF: hold near 12 ms} 40 905 0 0 0.2 0.2 {}
+T {timer cap 8 pF: hold near 25 ms} 40 905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -150 950 0 0 {name=MNDIS L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
