@@ -172,3 +172,38 @@ def test_startup_core_is_later(tmp_path):
     assert figures["settle_ramp_us"] == pytest.approx(10 + 100 * math.log(10), abs=2)
     assert figures["settle_en_us"] == pytest.approx(100 * math.log(10), abs=2)
     assert figures["settle_us"] == pytest.approx(figures["settle_ramp_us"], abs=1e-6)
+
+
+def run_block(tmp_path, bench, standin, params=""):
+    (tmp_path / "benches").mkdir()
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
+    deck = tmp_path / "benches" / f"{bench}.sp"
+    deck.write_text(f"{title}\n.param vdd=1.8\n.include {STANDINS / standin}\n{body}")
+    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
+    # the kit's devices in the deck stand for the client diodes; give them a model
+    text = deck.read_text().replace("sky130_fd_pr__pfet_01v8 L=2 W=4", "pdiode")
+    text = re.sub(r"\+ ad=1\.16.*\n", "", text)
+    deck.write_text(text.replace(".option", ".subckt pdiode d g s b nf=1\nr1 d s 1meg noisy=0\n.ends\n.option", 1))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def test_pseudores_both_halves_and_hold(tmp_path):
+    figures = run_block(tmp_path, "pseudores", "pseudores.spice")
+    assert sorted(figures["rpr_ohm"]) == pytest.approx([5e12, 1e13], rel=1e-3)
+    assert sorted(figures["restore_ohm"]) == pytest.approx([2e7, 4e7], rel=1e-3)
+    assert figures["hold_ms"] == pytest.approx([9.0], abs=0.05)
+
+
+def test_pseudores_longer_hold(tmp_path):
+    figures = run_block(tmp_path, "pseudores", "pseudores.spice", ".param hold=21m rpr=3e11")
+    assert figures["hold_ms"] == pytest.approx([21.0], abs=0.05)
+    assert min(figures["rpr_ohm"]) == pytest.approx(3e11, rel=1e-3)

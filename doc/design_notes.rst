@@ -1,0 +1,159 @@
+===================================
+Radsil design notes: failures met
+===================================
+
+Each first cut that did not work is kept here with its cause and its fix. The
+figures come from ``signoff sim`` runs of the block or channel bench named, at
+the corner named, on the revision that made the fix.
+
+1 OTA and CMFB
+==============
+
+1.1 Outputs stuck at 1.7 V
+--------------------------
+The first nfet-cascode bias diode (1.2/4 um) set the cascode gates to only
+0.72 V, so the folding nodes sat at 0.16 V and the sinks were in triode. A
+narrower, longer diode (0.6/10 um) gives 0.95 V and folding nodes at 0.31 V
+(ota bench, tt).
+
+1.2 Top sources with 46 to 51 mV of headroom
+--------------------------------------------
+The pfet-cascode bias diode (1.5/2 um) was too strong. At 1.2/5 um the top
+sources keep about 0.27 V and 110 mV of margin (ota bench, all corners).
+
+1.3 DC gain of 80 dB
+--------------------
+Cascodes of 2 um length left the gain at 80 dB. At 5 um it is 88 dB.
+
+1.4 Output common mode 24 mV low at slow_cold
+---------------------------------------------
+Channel-length modulation of the 5 um bias mirrors moved the current that the
+steered top halves must supply. The ib mirror units moved to 10 um.
+
+1.5 Common-mode loop margin fell to 75 degrees
+----------------------------------------------
+Moving the steered top halves to the 10 um unit put 1.1 pF on cmc. They stay on
+small 7/5 um devices with a matching cmc diode.
+
+1.6 Start-up missed at fast_hot (282 us)
+----------------------------------------
+With only half of each top source on cmc, the CMFB transconductance was about
+13 uS a side. While the summing nodes were still low after a supply ramp the
+OTA needed more top current than the steered half could give, and the output
+common mode stayed 20 to 22 mV high for about 280 us (startup bench, fast_hot).
+Both halves of each top source now sit on cmc, which doubles the transconductance.
+Start-up is 70 to 81 us at every corner and the common-mode loop keeps 75 to 80
+degrees.
+
+2 Bias
+======
+
+2.1 Supply sensitivity of the core
+----------------------------------
+With the mirror pfets at 32/4 um and the core nfets at 16/4 um the core at
+1.55 V (slow_cold) was only 91 % of its 1.98 V value. At 64/8 and 32/8 um it is
+93 %. Longer devices gave nothing more in the kit's model.
+
+2.2 Load currents wrong after the EN edges
+------------------------------------------
+Trapezoidal integration rang after the EN edges and corrupted the load ammeters
+for the rest of the run, although no node voltage moved. The bias, pseudores,
+startup and restore benches use Gear integration.
+
+2.3 False operating point after a transient
+-------------------------------------------
+A DC sweep run after the transient in the same control block settled at half
+the core current. A ``reset`` before the sweep fixes it.
+
+3 Pseudo-resistors and restore
+==============================
+
+3.1 A replica diode alone cannot reach 1e12 ohm
+-----------------------------------------------
+With a low-threshold replica diode driving the element gates directly, the
+replica's own leakage at VSG = 0 exceeded its 15 pA bias at fast_hot, so the
+elements sat at VSG = 0 and gave 8.7e9 ohm. The elements need their gates above
+their sources there. The gates are now lifted above the replica by a PTAT current
+times a res_high_po, which is independent of threshold.
+
+3.2 A standard-threshold replica has no headroom at slow_cold
+-------------------------------------------------------------
+A pfet_01v8 replica needs 0.65 V at picoamperes at ss and 0 C, which puts its
+gate near 0.05 V, below what the nfet sink needs. The low-threshold flavour with
+the lift keeps the replica gate at 0.25 V or more.
+
+3.3 Junction areas left at zero hide the leakage
+------------------------------------------------
+Without AD, AS, PD and PS the kit's fets use a fixed saturation current, which
+gave a flat 4e12 ohm floor at every temperature. With the areas of the symbols
+the chain's own leakage floor is 3.8e12 ohm at 70 C and far higher when cold.
+A test checks that every transistor of every built netlist carries its areas.
+
+3.4 No model at ss for two long narrow sizes
+--------------------------------------------
+nfet_01v8 at 0.42/20 um and pfet_01v8 at 0.42/20 um stop ngspice at ss with a
+negative Pclm in their bin. The timer uses 0.5/20 and 0.5/16 um instead.
+
+3.5 A restore switch on the summing node halves RPR at 70 C
+-----------------------------------------------------------
+A separate pfet switch adds a second diffusion on each summing node, which leaks
+about 3e-13 S at 70 C, across RPR. There is no separate switch: the restore pulls
+the element gates to VSS and turns the four elements fully on.
+
+3.6 Hold of 1.4 ms in the first cut
+-----------------------------------
+The first timer mirror gave far more current than estimated, so the hold was
+1.4 ms. Four series devices, a larger diode (8/2 um) and 20 capacitor units give
+13.6 to 18.0 ms (pseudores bench, all corners).
+
+3.7 Output common mode 12.6 mV low in the channel
+-------------------------------------------------
+The replicas drew 100 nA from each output, which the CMFB could only supply with
+about 13 mV of error (op bench, tt). The replica now carries 25 nA.
+
+3.8 Output common mode dragged to 0.59 V during the hold
+--------------------------------------------------------
+With the gates pulled to VSS the lift resistor pulled its current out of the
+replica node, and the replica took it from the outputs, about 0.9 uA each. During
+the hold the replica's sink and lift are now opened by two nfets, so no current
+is drawn from the outputs (restore bench, tt).
+
+3.9 Offset of 24 mV after the restore under mismatch
+----------------------------------------------------
+When the gates rose in microseconds, the channel charge of the elements was left
+on the summing nodes, and its mismatch gave up to 24.4 mV of output offset (30
+samples at 70 C). A 4 pF capacitor on each gate line now lets the gates rise over
+about 10 ms, while the elements still conduct, so most of the charge drains to the
+output. The worst of 30 samples is 11.9 mV.
+
+4 Channel and benches
+=====================
+
+4.1 Restore offset of 29 mV at typical
+--------------------------------------
+The 100 Hz sine ran through the release of the restore, and its value there was
+held on CF as offset, as in any AC-coupled amplifier. The restore bench now
+starts its sine after the hold.
+
+4.2 Start-up measured from a false initial state
+------------------------------------------------
+With all nodes at zero at the start, the electrode step charged CIN through the
+summing nodes and lifted them to the electrode voltage, far from any real
+power-up. The startup bench now starts with CIN charged to the electrode voltage
+and the summing nodes at 0 V.
+
+4.3 Overlapping symbols shorted nets
+------------------------------------
+Two devices of the pseudo-resistor schematic were placed at the same point, so
+xschem joined their pins and exited with code 10 after writing the netlist. The
+devices were moved, and make deletes a netlist whose netlister failed.
+
+4.4 Noise integrated to 447 Hz
+------------------------------
+A sweep of 20 points a decade from 1 Hz ends at 447 Hz, short of 500 Hz. The
+noise bench sweeps linearly from 1 Hz to 500 Hz in 1 Hz steps.
+
+4.5 Control-language traps
+--------------------------
+In ngspice's control language ``>`` in a ``let`` is an output redirection and a
+word in ``if`` is a vector name. The benches use ``gt``, ``le`` and numbers.

@@ -1,0 +1,290 @@
+=======================
+Radsil design review
+=======================
+
+1 Method
+========
+
+The plan was reviewed against the specification before any design work, and
+each later change of the plan was reviewed again, against the specification and
+the changed plan alone, before its design work. Each review worked concrete
+cases through the plan at the worst corner (headroom, range, stability and
+start-up, with real loads), recomputed the budgets the plan or change touched,
+and reported only faults it could show with numbers. Single-device operating
+points with the kit's models were the only simulations a review ran.
+
+The tables below give each failing case in short, its severity, the fix or the
+reason for none, the test or run that covers it, and where it stands. Unless a
+row says otherwise, "met" refers to one ``signoff run signoff/radsil.toml`` on
+this revision, on the transistor schematics at tt, slow_cold and fast_hot.
+
+2 Review of the plan
+====================
+
+The plan was changed for every case below before design work. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The standard pfet_01v8 needs a VSG of 0.9 to 1.1 V (1.13 V at ss, 0 C,
+       W/L 25, 5 uA). With its gate at the 0.7 V common mode the pair's source
+       sits at 1.6 to 1.7 V, leaving the tail no headroom at slow_cold. The DDA
+       pairs fail the same way.
+     - Blocks gain, function, noise, pm, cmfb_pm and startup at slow_cold, and
+       offset at ss, 1.62 V, 70 C.
+     - Input pair, DDA pairs and bias core mirror use pfet_01v8_lvt.
+     - Row headroom (op bench: VSD - VDSAT of every current source at 0 C and
+       70 C at each corner); rows gain_corners and function at slow_cold.
+     - Met. Least margin 98.4 mV (fast_hot, 0 C); 99.9 mV at slow_cold and
+       122.9 mV at ss, 1.62 V, 70 C.
+   * - R2
+     - The bias core's branch with the pfet mirror diode needs 1.83 to 1.92 V at
+       ss, 0 C with the standard pfet, and the core nfet's VGS is 0.70 V with its
+       source at VBE.
+     - Blocks startup, and so every row, at slow_cold.
+     - Low-threshold pfet mirror and nfets; design target 1.45 V at slow_cold.
+     - Row startup at every corner; row bias_supply (bias bench DC sweep from
+       1.2 V to 1.98 V: core current at 1.55 V against 1.98 V).
+     - Met. Start-up 70 to 81 us; core at 1.55 V is 93.4 % at slow_cold. The
+       once-off runs at ss and ff at 1.62 V, 70 C are part of the crossings,
+       still open.
+   * - R3
+     - A pseudo-resistor with a fixed gate drive gains 30 to 55 times in
+       conductance from tt to fast_hot, so the lower corner reaches 4 to 6 Hz;
+       gates tied to the element's own nodes give 1e17 to 1e18 ohm at
+       slow_cold, below gmin.
+     - Blocks f_low at fast_hot.
+     - Four series low-threshold elements with gates lifted above a replica by
+       a PTAT current times a res_high_po.
+     - Rows rpr_low, rpr_high and rpr_mismatch (pseudores bench); row f_low with
+       the ac bench swept from 1e-5 Hz.
+     - Met. RPR 1.8e12 to 2.9e13 ohm over the corners, 1.16e12 ohm worst of 30
+       samples at 70 C; f_low 0.014 to 0.21 Hz. The run at ff, 1.62 V, 70 C is
+       part of the crossings, still open.
+   * - R4
+     - The noise budget assumed gm/ID of 36 and left the folding sinks at 8 uA
+       with L of 20 um, whose flicker noise alone is about 4.9 uVrms.
+     - Blocks noise and noise_stretch.
+     - Budget at gm/ID 18: tail 30 uA, sinks 17 uA with two 20 um devices in
+       series, 2 uA top sources, cmc on the top sources only.
+     - Row noise at every corner, with each device group printed; row
+       noise_sinks (at most 1.5 uVrms at tt).
+     - Met. 1.36 uVrms at every corner; sinks 0.80 uVrms at tt.
+   * - R5
+     - With the pair's well on its common source the summing nodes follow 0.987
+       of the electrode common mode, so capacitor mismatch limits CMRR only near
+       98 dB and the OTA's own common-mode conversion sets the channel's CMRR.
+     - Minor: aimed the stretch effort wrongly.
+     - OTA common-mode rejection set by matching of sinks, top sources and the
+       cmc path.
+     - Row cmrr with 30 samples. A make target running the cmrr bench with
+       capacitor mismatch alone and with transistor mismatch alone.
+     - Row met, 88.0 dB worst of 30 samples (stretch 80 dB met). The split make
+       target is not built yet and comes with the corners.
+   * - R6
+     - A 200 mV electrode step clips the outputs, and the summing nodes then
+       discharge through femtoampere currents, so recovery takes seconds at tt
+       and minutes at slow_cold.
+     - Erodes margin; a ten-second record would stay clipped.
+     - With EN low the summing nodes are tied to the outputs through at most
+       1 Gohm; the restore is held after EN rises (section 4).
+     - Rows restore_gain, restore_offset, restore_offset_mismatch and
+       restore_switch. A make target with a 20 s transient and the step at tt
+       and slow_cold, with and without a 10 ms EN-low pulse.
+     - Rows met (section 4). The 20 s make target is not built yet and comes
+       with the corners.
+   * - R7
+     - 180 uS of gm at 5 uA is above the weak-inversion ceiling, so the upper
+       corner and the thermal noise were optimistic.
+     - Minor.
+     - Budget restated at gm/ID 18.
+     - Row f_high at every corner.
+     - Met. 38.4 kHz at slow_cold.
+
+3 Second review of the plan
+===========================
+
+A second reading of the plan and the specification gave one case, which held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - EN low removes the bias, so nothing drives OUTP and OUTN, and each restore
+       path only shares charge between a summing node (about 40 pF) and a
+       floating 5 pF output. After a 200 mV step about 145 mV stays between SP
+       and SN; when EN rises, 10 mV of it calls for 1.26 V at the output, which
+       clips again for minutes. No row applied a step.
+     - Blocks recovery from overload; no locked row saw it.
+     - The restore is held on after EN rises and after a supply ramp, with the
+       OTA running, until the summing nodes have settled (section 4).
+     - Rows restore_gain and restore_offset at every corner (200 mV step, 10 us
+       EN-low pulse, then gain and offset), restore_offset_mismatch with 30
+       samples at 70 C.
+     - Fixed and met: 39.78 to 39.79 dB and at most 0.27 mV at the corners,
+       11.9 mV worst of 30 samples.
+
+4 Change of the plan: restore and hold
+======================================
+
+The change answers S1 and the two reviews below. In the plan, EN low turned
+the pseudo-resistors fully on. The channel as built has no separate restore
+switch. EN low, or the hold that follows EN rising or a supply ramp, pulls the
+element gates to VSS, so the four elements of each half conduct (11 to 40 Mohm)
+and the OTA, once biased, runs at unity DC feedback through them. During the
+hold the replica is disconnected from the outputs. The hold is timed by an 8 pF
+capacitor charged by a PTAT current from ib_pr, so it starts only once the bias
+runs, and lasts 13.6 to 18.0 ms over the corners. A 4 pF capacitor on each gate
+line lets the gates rise over about 10 ms when the hold ends.
+
+4.1 Review of the first version (a separate restore switch)
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The switch puts a second p+ diffusion on each summing node, which
+       conducts about 3e-13 S at 70 C across RPR, so RPR at fast_hot falls to
+       7.7e11 ohm.
+     - Erodes f_low; breaks the RPR rule of 1e12 ohm.
+     - No separate switch: the restore turns the elements themselves on.
+     - Rows rpr_low, rpr_mismatch and restore_switch.
+     - Fixed and met (section 2, R3).
+   * - C2
+     - The junction rule holds only at DC. With the well at the output, a large
+       unipolar signal (R waves, 100 mV a side for 10 % of the time) forward
+       biases the summing-node diffusion and rectifies about 13 fA, an estimated
+       9 mV of output offset for each such diffusion at RPR of 1e12 ohm.
+     - Offset in use; the offset row, with DC input, cannot see it.
+     - Not fixed. With the switch gone one diffusion a node remains, about half
+       the estimated error. Biasing the well at the summing node's DC level
+       through a follower would remove it.
+     - A make target with an R-wave pulse train at 70 C for several RPR CF.
+     - Open. Not built; listed in pending.
+   * - C3
+     - The hold was 0.31 to 0.76 ms with mirror devices of a few square microns
+       (23 % current sigma), close to the 0.2 ms it must cover.
+     - Erodes the restore.
+     - Hold of 13.6 to 18.0 ms, timer diode of 16 um2 and series devices of
+       8 um2 each.
+     - Row hold (at least 4 ms), row restore_offset_mismatch.
+     - Fixed and met.
+   * - C4
+     - The timer is emptied only by EN low. A supply dip to 1.0 to 1.3 V for
+       100 us with EN high stops the bias core, but the timer stays above its
+       threshold, so no hold follows.
+     - Restore and start-up after supply events.
+     - Not fixed. Emptying the timer while the core is off would cover it.
+     - A startup bench case with a dip of VDD and EN held high.
+     - Open. Not built; listed in pending. After such a dip an EN-low pulse
+       restores the channel.
+   * - C5
+     - The loop during the hold (OTA at unity feedback through the restore into
+       50 pF) was never checked for stability.
+     - Not covered by pm or cmfb_pm.
+     - stb bench measures both loops a second time with the timer forced empty.
+     - Rows hold_pm and hold_cmfb_pm.
+     - Met. At least 70.5 and 73.2 degrees.
+   * - C6
+     - Without mismatch the two halves are identical, so the restore row can't
+       fail on offset.
+     - Restore row weak.
+     - Restore row under mismatch.
+     - Row restore_offset_mismatch, 30 samples at 70 C.
+     - Met, 11.9 mV worst. It found an offset of up to 24.4 mV from the
+       elements' channel charge, fixed by the slow gate rise (design notes 3.9).
+   * - C7
+     - The kit's fets default to zero junction areas, and BSIM4 then uses a fixed
+       1e-14 A a junction, which hides the real leakage.
+     - Falsifies f_low, offset and noise on schematics.
+     - Every device comes from the kit's symbols, which give AD, AS, PD and PS.
+     - tests/test_netlists.py checks every transistor of every built netlist.
+     - Handled.
+
+4.2 Review of the second version (the elements as the restore)
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - Read with one inverter before the NAND, the restore line is low during
+       the hold and high after it, which leaves no passband.
+     - Would block every row.
+     - The schematic has two inverters before the NAND, so the restore line is
+       high from EN low to the end of the hold and low after it.
+     - Rows restore_gain and function at every corner.
+     - The case does not apply to the circuit as built; met.
+   * - D2
+     - The timer current given in the plan was wrong, and a hold of 5 to 12 ms
+       is too short: after a supply ramp at ss, 0 C the summing nodes reach only
+       0.37 V by 12 ms.
+     - Blocks function and restore if their windows assume 12 ms.
+     - Hold of 13.6 to 18.0 ms by simulation (pseudores bench); the restore
+       bench measures from 50 ms.
+     - Row hold; rows restore_gain and restore_offset. The summing nodes after
+       a ramp come from one 80 ms run of the startup deck at slow_cold outside
+       CI: 4.9 mV below the outputs at the end of the hold.
+     - Met. That common-mode remainder then relaxes through RPR; a long startup
+       run is not part of CI.
+   * - D3
+     - The replica's source is the output, and it drew 0.57 to 1.12 uA during
+       the hold against 0.1 uA in use, so a mismatch of that step shows as
+       offset after the release.
+     - Erodes restore_offset.
+     - During the hold two nfets open the replica's sink and lift, so nothing
+       is drawn from the outputs; in use the replica carries 25 nA.
+     - Rows restore_offset and restore_offset_mismatch.
+     - Fixed and met.
+   * - D4
+     - As C4: the timer is reset only by EN.
+     - As C4.
+     - As C4.
+     - As C4.
+     - Open; listed in pending.
+   * - D5
+     - With junction areas RPR at fast_hot is about 1.1e12 ohm, and with 11 %
+       sigma of ln R its 3-sigma value falls below 1e12 ohm.
+     - Erodes f_low margin.
+     - RPR with the real bias and areas is 1.8e12 ohm at fast_hot; the lift is
+       set for 1.45e13 ohm at tt.
+     - Rows rpr_low and rpr_mismatch; row f_low.
+     - Met. 1.16e12 ohm worst of 30 samples at 70 C; f_low 0.21 Hz at fast_hot.
+   * - D6
+     - As C5: the loop during the hold adds up to 27 degrees of lag at
+       fast_hot.
+     - Low.
+     - As C5.
+     - Rows hold_pm and hold_cmfb_pm.
+     - Met.

@@ -1,0 +1,158 @@
+# Radsil
+
+Radsil is one capacitively coupled ECG and EEG channel on SKY130. A fully
+differential folded-cascode OTA is closed around cap_mim_m3_1 capacitors in a
+ratio of 100, so the gain is 40 dB and electrode DC never reaches the output.
+The OTA's input pair is a large, long-channel low-threshold pfet pair in weak
+inversion, its output common mode is held at VOCM by a differential-difference
+pair (DDA), and pfet pseudo-resistors across the feedback capacitors set the DC
+level of the summing nodes. A PTAT bias from pnp_05v5 and res_high_po, switched
+by EN, feeds every block. The channel runs from 1.62 V to 1.98 V and 0 C to
+70 C, with 10 kohm electrodes carrying up to 200 mV of differential DC and 5 pF
+on each output.
+
+## 1 Block diagram
+
+```
+            10k    CIN = 100 Cu                       CF = 1 Cu
+  ELP ---/\/\/---||-----+-----------------------------||------+
+                        | SP                          +-RPR---+
+                        +-------- inp                         |
+                                   radsil_ota  outn ----------+---- OUTN --|| 5 pF
+                        +-------- inn          outp ----------+---- OUTP --|| 5 pF
+                        | SN          cmc ^                   |
+  ELN ---/\/\/---||-----+-------------|---|---------||--------+
+            10k    CIN                |   |     CF, RPR
+                                radsil_cmfb <-- VOCM, OUTP, OUTN
+              radsil_bias (PTAT, start-up, EN) --> ib_ota, ib_cmfb, ib_pr
+```
+
+OUTP - OUTN = +100 (ELP - ELN) in the passband. Cu is a 14 um by 14 um MIM
+unit (400 fF typical).
+
+## 2 Results
+
+The table below gives every row of the specification and the rows the design
+adds, with the value at the typical corner (tt, 1.8 V, 27 C). All figures come
+from the transistor schematics (no block is drawn yet) and were made by one
+`signoff run signoff/radsil.toml` on this revision, which writes them to
+`build/signoff/radsil/spec/values.csv`. Rows with samples give the worst of
+30 fixed-seed mismatch samples. Every row listed is met at tt, slow_cold and
+fast_hot in that run; only the model row is open.
+
+| Row | Figure | Limit | tt | Source |
+|---|---|---|---|---|
+| noise | noise.vn_in_uvrms, 1 Hz to 500 Hz | at most 5 uVrms | 1.355 uVrms | schematic |
+| noise_stretch | noise.vn_in_uvrms | at most 3 uVrms (stretch) | 1.355 uVrms | schematic |
+| gain | ac.gain_db at 100 Hz, 30 samples | 38.5 to 40.5 dB | 39.76 to 39.91 dB | schematic |
+| f_low | ac.f_low_hz | at most 1 Hz | 0.022 Hz | schematic |
+| f_high | ac.f_high_hz | at least 1 kHz | 43.8 kHz | schematic |
+| offset | offset.vos_out_mv, 70 C, 30 samples | at most 20 mV | 0.37 mV | schematic |
+| cmrr | cmrr.cmrr_db at 50 Hz, 30 samples | at least 60 dB | 88.0 dB | schematic |
+| cmrr_stretch | cmrr.cmrr_db | at least 80 dB (stretch) | 88.0 dB | schematic |
+| pm | stb.pm_deg | at least 60 deg | 104.5 deg | schematic |
+| cmfb_pm | stb.cmfb_pm_deg | at least 60 deg | 77.5 deg | schematic |
+| supply | supply.idd_ua, from a transient | at most 100 uA | 47.1 uA | schematic |
+| function_typical, function | function.gain_db, 100 Hz sine | 38.5 to 40.5 dB | 39.79 dB | schematic |
+| startup | startup.settle_us | at most 200 us | 72.1 us | schematic |
+| model | model.gain_error_db | at most 0.3 dB | not built | |
+| headroom | op.margin_min_mv, 0 C and 70 C | at least 50 mV | 105.2 mV | schematic |
+| ota_gain | ota.dc_gain_db | at least 75 dB | 87.9 dB | schematic |
+| rpr_low, rpr_high | pseudores.rpr_ohm | 1e12 to 1e16 ohm | 1.45e13 ohm | schematic |
+| rpr_mismatch | pseudores.rpr_ohm, 70 C, 30 samples | at least 1e12 ohm | 1.16e12 ohm | schematic |
+| noise_sinks | noise.noise_sinks_uvrms | at most 1.5 uVrms | 0.80 uVrms | schematic |
+| restore_gain | restore.gain_db | 38.5 to 40.5 dB | 39.79 dB | schematic |
+| restore_offset | restore.vos_out_mv | at most 20 mV | 0.03 mV | schematic |
+| restore_offset_mismatch | restore.vos_out_mv, 70 C, 30 samples | at most 20 mV | 11.9 mV | schematic |
+| restore_switch | pseudores.restore_ohm, EN low | at most 1e9 ohm | 1.78e7 ohm | schematic |
+| hold | pseudores.hold_ms | at least 4 ms | 18.0 ms | schematic |
+| hold_pm, hold_cmfb_pm | stb.hold_pm_deg, stb.hold_cmfb_pm_deg | at least 60 deg | 77.6, 75.8 deg | schematic |
+| bias_supply | bias.i_core_155_pct | at least 90 % | 94.9 % | schematic |
+| gain_corners, offset_corners | ac.gain_db, offset.vos_out_mv | as gain, offset | 39.79 dB, 0.0001 mV | schematic |
+
+The noise bench also prints each device group's share. At tt the folding sinks
+give 0.80 uVrms, the pseudo-resistors 0.73, the input pair 0.64, the 10 kohm
+electrodes 0.41, the top sources 0.28 and the cascodes 0.09 uVrms. The tail,
+the CMFB and the bias add nothing without mismatch, because their noise is
+common mode.
+
+## 3 Blocks
+
+Each leaf is one xschem schematic, netlisted by `make` into `build/xschem/`.
+The channel `netlist/radsil.spice` is hand-written SPICE above them and holds
+the estimated wire loads between blocks.
+
+| Cell | Contents | Ports |
+|---|---|---|
+| radsil | channel | elp eln outp outn vocm en vdd vss |
+| radsil_ota | folded-cascode OTA with its own cascode bias | inp inn outp outn cmc ib vdd vss |
+| radsil_cmfb | DDA sensing OUTP and OUTN against VOCM | outp outn vocm cmc ib vdd vss |
+| radsil_capfb | CIN and CF of both halves | elp eln sp sn outp outn |
+| radsil_pseudores | pseudo-resistors, their replicas, restore and hold timer | sp sn outp outn ib en vdd vss |
+| radsil_bias | PTAT core, start-up, EN inverter, current outputs | en ib_ota ib_cmfb ib_pr vdd vss |
+
+The bias block sinks 1.0 uA (ib_ota), 1.0 uA (ib_cmfb) and 0.1 uA (ib_pr) at
+27 C from a diode-connected pfet in each client.
+
+## 4 Design notes
+
+**Input pair.** The pair is sky130_fd_pr__pfet_01v8_lvt, the low-threshold
+flavour of the kit's 1.8 V pfet, not the standard pfet_01v8. The standard
+device needs a VSG of 0.9 V to 1.1 V at these currents, so with its gate at the
+0.7 V common mode its source would sit above a 1.62 V supply and the tail would
+have no headroom at the slow, cold corner. The low-threshold pfet needs about
+0.58 V there and also has a lower flicker coefficient. The CMFB pairs and the
+bias core mirror use it for the same reason. Each pair device is 2000/2.5 um in
+100 fingers, so its gate capacitance (10.7 pF) is near a quarter of CIN, which
+was the noise minimum of a sweep of W at 15 uA.
+
+**Pseudo-resistors.** Each element is four pfet_01v8_lvt of 0.42/20 um in one
+n-well tied to the output of its half, so the one diffusion on the summing node
+is at zero DC bias to its well. A diode-connected replica of the same flavour
+on the same output carries 25 nA, and a pfet mirror lifts the element gates
+above it by 0.4 uA times a 0.78 Mohm res_high_po. The lift is PTAT and
+independent of threshold, so RPR stays between 1.8e12 and 2.9e13 ohm over the
+corners.
+
+**Restore and hold.** With EN low the element gates are pulled to VSS, which
+turns the elements fully on (11 to 40 Mohm). Because EN low also stops the bias
+and the OTA, the restore is held on after EN rises, and after a supply ramp,
+until a timer of 8 pF charged by a PTAT current from ib_pr expires (13.6 to 18.0 ms over the corners).
+During the hold the replica is disconnected from the outputs, the OTA runs at
+unity DC feedback and the summing nodes settle at the output level. A 4 pF
+capacitor on each gate line lets the gates rise over milliseconds, so little
+channel charge is left on the summing nodes when the elements turn off. The
+timer gates are the channel's only logic. It has no clock, so the logic bench,
+reset test and digital flow of the sign-off do not apply.
+
+## 5 Building and testing
+
+The project needs the SKY130 kit under `PDK_ROOT`, xschem, ngspice 45, Python 3
+with pytest and numpy, and `signoff`, the project's sign-off tool. signoff judges
+every row of the specification over corners and mismatch; its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
+failed is listed in `signoff/pending`.
+
+Build the netlists and run the channel at typical:
+
+    make typical
+
+Run the project's tests and the whole sign-off, as CI does:
+
+    make check
+
+One bench at one corner while designing: `make bench BENCH=ac CORNER=slow_cold`.
+
+## 6 Open items
+
+`signoff/pending` lists what is not built or not met: the drawn OTA, CMFB and
+pseudo-resistors, the real-number model with its ten-second record and its
+agreement row, the datasheet, the planted faults still to come, the crossings of
+section 7 of the plan and the make targets that go with the corners.
+
+## 7 Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | failing cases found by review, with fix and covering run |
+| doc/design_notes.rst | design failures met, with cause and fix |
