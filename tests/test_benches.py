@@ -9,6 +9,7 @@ arithmetic of its .control block.
 """
 
 import math
+import os
 import pathlib
 import re
 import shutil
@@ -207,3 +208,63 @@ def test_pseudores_longer_hold(tmp_path):
     figures = run_block(tmp_path, "pseudores", "pseudores.spice", ".param hold=21m rpr=3e11")
     assert figures["hold_ms"] == pytest.approx([21.0], abs=0.05)
     assert min(figures["rpr_ohm"]) == pytest.approx(3e11, rel=1e-3)
+
+
+PDK_LIB = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+PAIR_P = "xa.xm1.msky130_fd_pr__pfet_01v8_lvt"
+PAIR_N = "xb.xm2.msky130_fd_pr__nfet_01v8"
+
+
+def ngspice(deck):
+    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\nset num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, run.stdout.splitlines()) if m}
+
+
+def expected_margins(tmp_path, params):
+    deck = tmp_path / "probe.sp"
+    deck.write_text(f"""probe
+.lib {PDK_LIB} tt
+.include {STANDINS / 'headroom.spice'}
+{params}
+xdut elp eln outp outn vocm en vdd 0 radsil
+vdd vdd 0 1.8
+.control
+op
+let mp = (abs(@m.xdut.xloop.{PAIR_P}[vds]) - abs(@m.xdut.xloop.{PAIR_P}[vdsat])) * 1000
+let mn = (abs(@m.xdut.xloop.{PAIR_N}[vds]) - abs(@m.xdut.xloop.{PAIR_N}[vdsat])) * 1000
+print mp mn
+.endc
+.end
+""")
+    figures = ngspice(deck)
+    return figures["mp"], figures["mn"]
+
+
+def run_op(tmp_path, params):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "netlist").mkdir()
+    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
+    shutil.copy(STANDINS / "headroom.spice", tmp_path / "netlist" / "radsil.spice")
+    title, body = (ROOT / "benches" / "op.sp").read_text().split("\n", 1)
+    lists = {"ota": PAIR_P, "cmfb": PAIR_N, "bias": PAIR_P, "pr": PAIR_N}
+    for name, device in lists.items():
+        body, count = re.subn(rf"^set {name} = \(.*\)$", f"set {name} = ( {device} )", body, flags=re.M)
+        assert count == 1, f"op.sp has no device list {name}"
+    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
+    deck = tmp_path / "benches" / "op.sp"
+    deck.write_text(f"{title}\n.param vdd=1.8\n.lib {PDK_LIB} tt\n{body}")
+    return ngspice(deck)
+
+
+@pytest.mark.parametrize("params", [".param vda=0.6 vdb=0.8", ".param vda=1.6 vdb=0.3",
+                                    ".param vda=1.75 vdb=0.8"])
+def test_op_picks_the_least_margin_in_either_order(tmp_path, params):
+    (tmp_path / "expected").mkdir()
+    margin_p, margin_n = expected_margins(tmp_path / "expected", params)
+    (tmp_path / "bench").mkdir()
+    figures = run_op(tmp_path / "bench", params)
+    assert figures["margin_min_mv"] == pytest.approx(min(margin_p, margin_n), abs=0.01)
+    assert abs(margin_p - margin_n) > 20
