@@ -340,7 +340,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 950 0 0 {name=CT model=cap_mim_m3_1 W=14 L=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {lab_pin.sym} 0 920 0 0 {name=l151 lab=vt}
 C {lab_pin.sym} 0 980 0 0 {name=l152 lab=vss}
-T {timer cap 8 pF: hold near 25 ms} 40 905 0 0 0.2 0.2 {}
+T {timer cap 8 pF: hold near 18 ms} 40 905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -150 950 0 0 {name=MNDIS L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -35,40 +35,41 @@ unit (400 fF typical).
 The table below gives every row of the specification and the rows the design
 adds, with the value at the typical corner (tt, 1.8 V, 27 C). All figures come
 from the transistor schematics (no block is drawn yet) and were made by one
-`signoff run signoff/radsil.toml` on this revision, which writes them to
-`build/signoff/radsil/spec/values.csv`. Rows with samples give the worst of
-30 fixed-seed mismatch samples. Every row listed is met at tt, slow_cold and
-fast_hot in that run; only the model row is open.
+`signoff run signoff/radsil.toml` on this revision, by the bench named in the
+last column, which writes them to `build/signoff/radsil/spec/values.csv`.
+Rows with samples give the worst of 30 fixed-seed mismatch samples. Every row
+listed is met at tt, slow_cold and fast_hot in that run; only the model row is
+open.
 
-| Row | Figure | Limit | tt | Source |
-|---|---|---|---|---|
-| noise | noise.vn_in_uvrms, 1 Hz to 500 Hz | at most 5 uVrms | 1.355 uVrms | schematic |
-| noise_stretch | noise.vn_in_uvrms | at most 3 uVrms (stretch) | 1.355 uVrms | schematic |
-| gain | ac.gain_db at 100 Hz, 30 samples | 38.5 to 40.5 dB | 39.76 to 39.91 dB | schematic |
-| f_low | ac.f_low_hz | at most 1 Hz | 0.022 Hz | schematic |
-| f_high | ac.f_high_hz | at least 1 kHz | 43.8 kHz | schematic |
-| offset | offset.vos_out_mv, 70 C, 30 samples | at most 20 mV | 0.37 mV | schematic |
-| cmrr | cmrr.cmrr_db at 50 Hz, 30 samples | at least 60 dB | 88.0 dB | schematic |
-| cmrr_stretch | cmrr.cmrr_db | at least 80 dB (stretch) | 88.0 dB | schematic |
-| pm | stb.pm_deg | at least 60 deg | 104.5 deg | schematic |
-| cmfb_pm | stb.cmfb_pm_deg | at least 60 deg | 77.5 deg | schematic |
-| supply | supply.idd_ua, from a transient | at most 100 uA | 47.1 uA | schematic |
-| function_typical, function | function.gain_db, 100 Hz sine | 38.5 to 40.5 dB | 39.79 dB | schematic |
-| startup | startup.settle_us | at most 200 us | 72.1 us | schematic |
-| model | model.gain_error_db | at most 0.3 dB | not built | |
-| headroom | op.margin_min_mv, 0 C and 70 C | at least 50 mV | 105.2 mV | schematic |
-| ota_gain | ota.dc_gain_db | at least 75 dB | 87.9 dB | schematic |
-| rpr_low, rpr_high | pseudores.rpr_ohm | 1e12 to 1e16 ohm | 1.45e13 ohm | schematic |
-| rpr_mismatch | pseudores.rpr_ohm, 70 C, 30 samples | at least 1e12 ohm | 1.16e12 ohm | schematic |
-| noise_sinks | noise.noise_sinks_uvrms | at most 1.5 uVrms | 0.80 uVrms | schematic |
-| restore_gain | restore.gain_db | 38.5 to 40.5 dB | 39.79 dB | schematic |
-| restore_offset | restore.vos_out_mv | at most 20 mV | 0.03 mV | schematic |
-| restore_offset_mismatch | restore.vos_out_mv, 70 C, 30 samples | at most 20 mV | 11.9 mV | schematic |
-| restore_switch | pseudores.restore_ohm, EN low | at most 1e9 ohm | 1.78e7 ohm | schematic |
-| hold | pseudores.hold_ms | at least 4 ms | 18.0 ms | schematic |
-| hold_pm, hold_cmfb_pm | stb.hold_pm_deg, stb.hold_cmfb_pm_deg | at least 60 deg | 77.6, 75.8 deg | schematic |
-| bias_supply | bias.i_core_155_pct | at least 90 % | 94.9 % | schematic |
-| gain_corners, offset_corners | ac.gain_db, offset.vos_out_mv | as gain, offset | 39.79 dB, 0.0001 mV | schematic |
+| Row | Figure | Limit | tt | Source | Run |
+| --- | --- | --- | --- | --- | --- |
+| noise | noise.vn_in_uvrms, 1 Hz to 500 Hz | at most 5 uVrms | 1.355 uVrms | schematic | signoff run, noise bench |
+| noise_stretch | noise.vn_in_uvrms | at most 3 uVrms (stretch) | 1.355 uVrms | schematic | signoff run, noise bench |
+| gain | ac.gain_db at 100 Hz, 30 samples | 38.5 to 40.5 dB | 39.76 to 39.91 dB | schematic | signoff run, ac bench |
+| f_low | ac.f_low_hz | at most 1 Hz | 0.022 Hz | schematic | signoff run, ac bench |
+| f_high | ac.f_high_hz | at least 1 kHz | 43.8 kHz | schematic | signoff run, ac bench |
+| offset | offset.vos_out_mv, 70 C, 30 samples | at most 20 mV | 0.37 mV | schematic | signoff run, offset bench |
+| cmrr | cmrr.cmrr_db at 50 Hz, 30 samples | at least 60 dB | 88.0 dB | schematic | signoff run, cmrr bench |
+| cmrr_stretch | cmrr.cmrr_db | at least 80 dB (stretch) | 88.0 dB | schematic | signoff run, cmrr bench |
+| pm | stb.pm_deg | at least 60 deg | 104.5 deg | schematic | signoff run, stb bench |
+| cmfb_pm | stb.cmfb_pm_deg | at least 60 deg | 77.5 deg | schematic | signoff run, stb bench |
+| supply | supply.idd_ua, from a transient | at most 100 uA | 47.1 uA | schematic | signoff run, supply bench |
+| function_typical, function | function.gain_db, 100 Hz sine | 38.5 to 40.5 dB | 39.79 dB | schematic | signoff run, function bench |
+| startup | startup.settle_us | at most 200 us | 72.1 us | schematic | signoff run, startup bench |
+| model | model.gain_error_db | at most 0.3 dB | not built |  |  |
+| headroom | op.margin_min_mv, 0 C and 70 C | at least 50 mV | 105.2 mV | schematic | signoff run, op bench |
+| ota_gain | ota.dc_gain_db | at least 75 dB | 87.9 dB | schematic | signoff run, ota bench |
+| rpr_low, rpr_high | pseudores.rpr_ohm | 1e12 to 1e16 ohm | 1.45e13 ohm | schematic | signoff run, pseudores bench |
+| rpr_mismatch | pseudores.rpr_ohm, 70 C, 30 samples | at least 1e12 ohm | 1.16e12 ohm | schematic | signoff run, pseudores bench |
+| noise_sinks | noise.noise_sinks_uvrms | at most 1.5 uVrms | 0.80 uVrms | schematic | signoff run, noise bench |
+| restore_gain | restore.gain_db | 38.5 to 40.5 dB | 39.79 dB | schematic | signoff run, restore bench |
+| restore_offset | restore.vos_out_mv | at most 20 mV | 0.03 mV | schematic | signoff run, restore bench |
+| restore_offset_mismatch | restore.vos_out_mv, 70 C, 30 samples | at most 20 mV | 11.9 mV | schematic | signoff run, restore bench |
+| restore_switch | pseudores.restore_ohm, EN low | at most 1e9 ohm | 1.78e7 ohm | schematic | signoff run, pseudores bench |
+| hold | pseudores.hold_ms | at least 4 ms | 18.0 ms | schematic | signoff run, pseudores bench |
+| hold_pm, hold_cmfb_pm | stb.hold_pm_deg, stb.hold_cmfb_pm_deg | at least 60 deg | 77.6, 75.8 deg | schematic | signoff run, stb bench |
+| bias_supply | bias.i_core_155_pct | at least 90 % | 94.9 % | schematic | signoff run, bias bench |
+| gain_corners, offset_corners | ac.gain_db, offset.vos_out_mv | as gain, offset | 39.79 dB, 0.0001 mV | schematic | signoff run, ac and offset benches |
 
 The noise bench also prints each device group's share. At tt the folding sinks
 give 0.80 uVrms, the pseudo-resistors 0.73, the input pair 0.64, the 10 kohm
