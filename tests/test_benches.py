@@ -25,27 +25,33 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 GAIN, FLOW, FHIGH, GCM, VOS = 100.0, 0.3, 20e3, 0.01, 5e-3
 
 
-def run_bench(tmp_path, bench, params=""):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "netlist").mkdir()
-    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
-    standin = (STANDINS / "channel.spice").read_text() + (STANDINS / "loop.spice").read_text()
-    (tmp_path / "netlist" / "radsil.spice").write_text(standin)
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    deck = tmp_path / "benches" / f"{bench}.sp"
-    # overrides go last, after the stand-in's own .param lines
-    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
-    deck.write_text(f"{title}\n.param vdd=1.8\n{body}")
-    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
+def simulate(deck):
+    """Run a deck in batch mode and return every 'name = number' line, in order."""
+    (deck.parent / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\nset num_threads=1\n")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return [(m.group(1), float(m.group(2)))
+            for m in map(FIGURE.match, run.stdout.splitlines()) if m]
+
+
+def prepare(tmp_path, bench, standin, params):
+    """Copy a bench beside a stand-in channel, with overrides after its .param lines."""
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "netlist").mkdir()
+    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
+    (tmp_path / "netlist" / "radsil.spice").write_text(standin)
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
+    deck = tmp_path / "benches" / f"{bench}.sp"
+    deck.write_text(f"{title}\n.param vdd=1.8\n{body}")
+    return deck
+
+
+def run_bench(tmp_path, bench, params=""):
+    standin = (STANDINS / "channel.spice").read_text() + (STANDINS / "loop.spice").read_text()
+    return dict(simulate(prepare(tmp_path, bench, standin, params)))
 
 
 def bandpass(f):
@@ -145,19 +151,8 @@ def test_restore_gain_and_offset(tmp_path):
 
 
 def run_startup(tmp_path, params=""):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "netlist").mkdir()
-    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
-    shutil.copy(STANDINS / "startup.spice", tmp_path / "netlist" / "radsil.spice")
-    title, body = (ROOT / "benches" / "startup.sp").read_text().split("\n", 1)
-    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
-    deck = tmp_path / "benches" / "startup.sp"
-    deck.write_text(f"{title}\n.param vdd=1.8\n{body}")
-    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, run.stdout.splitlines()) if m}
+    standin = (STANDINS / "startup.spice").read_text()
+    return dict(simulate(prepare(tmp_path, "startup", standin, params)))
 
 
 def test_startup_common_mode_is_later(tmp_path):
@@ -176,24 +171,16 @@ def test_startup_core_is_later(tmp_path):
 
 
 def run_block(tmp_path, bench, standin, params=""):
-    (tmp_path / "benches").mkdir()
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
-    deck = tmp_path / "benches" / f"{bench}.sp"
-    deck.write_text(f"{title}\n.param vdd=1.8\n.include {STANDINS / standin}\n{body}")
-    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
-    # the kit's devices in the deck stand for the client diodes; give them a model
+    deck = prepare(tmp_path, bench, "", params)
+    # the kit's client diodes of the deck become resistors of the stand-in
     text = deck.read_text().replace("sky130_fd_pr__pfet_01v8 L=2 W=4", "pdiode")
     text = re.sub(r"\+ ad=1\.16.*\n", "", text)
-    deck.write_text(text.replace(".option", ".subckt pdiode d g s b nf=1\nr1 d s 1meg noisy=0\n.ends\n.option", 1))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    text = text.replace(".option", f".include {STANDINS / standin}\n"
+                        ".subckt pdiode d g s b nf=1\nr1 d s 1meg noisy=0\n.ends\n.option", 1)
+    deck.write_text(text)
     figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    for name, value in simulate(deck):
+        figures.setdefault(name, []).append(value)
     return figures
 
 
@@ -215,14 +202,6 @@ PAIR_P = "xa.xm1.msky130_fd_pr__pfet_01v8_lvt"
 PAIR_N = "xb.xm2.msky130_fd_pr__nfet_01v8"
 
 
-def ngspice(deck):
-    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\nset num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, run.stdout.splitlines()) if m}
-
-
 def expected_margins(tmp_path, params):
     deck = tmp_path / "probe.sp"
     deck.write_text(f"""probe
@@ -239,24 +218,19 @@ print mp mn
 .endc
 .end
 """)
-    figures = ngspice(deck)
+    figures = dict(simulate(deck))
     return figures["mp"], figures["mn"]
 
 
 def run_op(tmp_path, params):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "netlist").mkdir()
-    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
-    shutil.copy(STANDINS / "headroom.spice", tmp_path / "netlist" / "radsil.spice")
-    title, body = (ROOT / "benches" / "op.sp").read_text().split("\n", 1)
+    deck = prepare(tmp_path, "op", (STANDINS / "headroom.spice").read_text(), params)
+    text = deck.read_text()
     lists = {"ota": PAIR_P, "cmfb": PAIR_N, "bias": PAIR_P, "pr": PAIR_N}
     for name, device in lists.items():
-        body, count = re.subn(rf"^set {name} = \(.*\)$", f"set {name} = ( {device} )", body, flags=re.M)
+        text, count = re.subn(rf"^set {name} = \(.*\)$", f"set {name} = ( {device} )", text, flags=re.M)
         assert count == 1, f"op.sp has no device list {name}"
-    body = body.replace("\n.end\n", f"\n{params}\n.end\n")
-    deck = tmp_path / "benches" / "op.sp"
-    deck.write_text(f"{title}\n.param vdd=1.8\n.lib {PDK_LIB} tt\n{body}")
-    return ngspice(deck)
+    deck.write_text(text.replace(".param vdd=1.8\n", f".param vdd=1.8\n.lib {PDK_LIB} tt\n", 1))
+    return dict(simulate(deck))
 
 
 @pytest.mark.parametrize("params", [".param vda=0.6 vdb=0.8", ".param vda=1.6 vdb=0.3",
