@@ -123,8 +123,9 @@ During the hold the replica is disconnected from the outputs, the OTA runs at
 unity DC feedback and the summing nodes settle at the output level. A 4 pF
 capacitor on each gate line lets the gates rise over milliseconds, so little
 channel charge is left on the summing nodes when the elements turn off. The
-timer gates are the channel's only logic. It has no clock, so the logic bench,
-reset test and digital flow of the sign-off do not apply.
+timer gates and the EN inverter of the bias block are the channel's only logic.
+It has no clock, so the logic bench, reset test and digital flow of the sign-off
+do not apply.
 
 ## 5 Building and testing
 
