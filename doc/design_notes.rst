@@ -2,9 +2,10 @@
 Radsil design notes: failures met
 ===================================
 
-Each first cut that did not work is kept here with its cause and its fix. The
-figures come from ``signoff sim`` runs of the block or channel bench named, at
-the corner named, on the revision that made the fix.
+Each first cut that did not work is kept here with its cause and its fix. Every
+figure comes from the transistor schematics, in a ``signoff sim`` run of the bench
+named in brackets at the corner named, on the revision that made the fix. Figures
+of sections 1 and 2 without a corner are at tt.
 
 1 OTA and CMFB
 ==============
@@ -23,17 +24,17 @@ sources keep about 0.27 V and 110 mV of margin (ota bench, all corners).
 
 1.3 DC gain of 80 dB
 --------------------
-Cascodes of 2 um length left the gain at 80 dB. At 5 um it is 88 dB.
+Cascodes of 2 um length left the gain at 80 dB. At 5 um it is 88 dB (ota bench).
 
 1.4 Output common mode 24 mV low at slow_cold
 ---------------------------------------------
 Channel-length modulation of the 5 um bias mirrors moved the current that the
-steered top halves must supply. The ib mirror units moved to 10 um.
+steered top halves must supply (ota bench). The ib mirror units moved to 10 um.
 
 1.5 Common-mode loop margin fell to 75 degrees
 ----------------------------------------------
 Moving the steered top halves to the 10 um unit put 1.1 pF on cmc. They stay on
-small 7/5 um devices with a matching cmc diode.
+small 7/5 um devices with a matching cmc diode (cmfb bench).
 
 1.6 Start-up missed at fast_hot (282 us)
 ----------------------------------------
@@ -43,7 +44,7 @@ OTA needed more top current than the steered half could give, and the output
 common mode stayed 20 to 22 mV high for about 280 us (startup bench, fast_hot).
 Both halves of each top source now sit on cmc, which doubles the transconductance.
 Start-up is 70 to 81 us at every corner and the common-mode loop keeps 75 to 80
-degrees.
+degrees (startup and stb benches, the last ``signoff run``).
 
 2 Bias
 ======
@@ -52,7 +53,7 @@ degrees.
 ----------------------------------
 With the mirror pfets at 32/4 um and the core nfets at 16/4 um the core at
 1.55 V (slow_cold) was only 91 % of its 1.98 V value. At 64/8 and 32/8 um it is
-93 %. Longer devices gave nothing more in the kit's model.
+93 % (bias bench, slow_cold). Longer devices gave nothing more in the kit's model.
 
 2.2 Load currents wrong after the EN edges
 ------------------------------------------
@@ -63,7 +64,7 @@ startup and restore benches use Gear integration.
 2.3 False operating point after a transient
 -------------------------------------------
 A DC sweep run after the transient in the same control block settled at half
-the core current. A ``reset`` before the sweep fixes it.
+the core current (bias bench). A ``reset`` before the sweep fixes it.
 
 3 Pseudo-resistors and restore
 ==============================
@@ -72,21 +73,23 @@ the core current. A ``reset`` before the sweep fixes it.
 -----------------------------------------------
 With a low-threshold replica diode driving the element gates directly, the
 replica's own leakage at VSG = 0 exceeded its 15 pA bias at fast_hot, so the
-elements sat at VSG = 0 and gave 8.7e9 ohm. The elements need their gates above
+elements sat at VSG = 0 and gave 8.7e9 ohm (a one-element ngspice deck outside
+the project, ff, 70 C). The elements need their gates above
 their sources there. The gates are now lifted above the replica by a PTAT current
 times a res_high_po, which is independent of threshold.
 
 3.2 A standard-threshold replica has no headroom at slow_cold
 -------------------------------------------------------------
 A pfet_01v8 replica needs 0.65 V at picoamperes at ss and 0 C, which puts its
-gate near 0.05 V, below what the nfet sink needs. The low-threshold flavour with
+gate near 0.05 V, below what the nfet sink needs (the same deck, ss, 0 C). The low-threshold flavour with
 the lift keeps the replica gate at 0.25 V or more.
 
 3.3 Junction areas left at zero hide the leakage
 ------------------------------------------------
 Without AD, AS, PD and PS the kit's fets use a fixed saturation current, which
 gave a flat 4e12 ohm floor at every temperature. With the areas of the symbols
-the chain's own leakage floor is 3.8e12 ohm at 70 C and far higher when cold.
+the chain's own leakage floor is 3.8e12 ohm at 70 C and far higher when cold
+(a one-chain ngspice deck outside the project).
 A test checks that every transistor of every built netlist carries its areas.
 
 3.4 No model at ss for two long narrow sizes
@@ -97,13 +100,13 @@ negative Pclm in their bin. The timer uses 0.5/20 and 0.5/16 um instead.
 3.5 A restore switch on the summing node halves RPR at 70 C
 -----------------------------------------------------------
 A separate pfet switch adds a second diffusion on each summing node, which leaks
-about 3e-13 S at 70 C, across RPR. There is no separate switch: the restore pulls
+about 3e-13 S at 70 C, across RPR (single-device runs of the review). There is no separate switch: the restore pulls
 the element gates to VSS and turns the four elements fully on.
 
 3.6 Hold of 1.4 ms in the first cut
 -----------------------------------
 The first timer mirror gave far more current than estimated, so the hold was
-1.4 ms. Four series devices, a larger diode (8/2 um) and 20 capacitor units give
+1.4 ms (a block deck with ideal bias currents outside the project, tt). Four series devices, a larger diode (8/2 um) and 20 capacitor units give
 13.6 to 18.0 ms (pseudores bench, all corners).
 
 3.7 Output common mode 12.6 mV low in the channel
@@ -132,14 +135,14 @@ output. The worst of 30 samples is 11.9 mV.
 4.1 Restore offset of 29 mV at typical
 --------------------------------------
 The 100 Hz sine ran through the release of the restore, and its value there was
-held on CF as offset, as in any AC-coupled amplifier. The restore bench now
+held on CF as offset, as in any AC-coupled amplifier (29 mV, restore bench, tt). The restore bench now
 starts its sine after the hold.
 
 4.2 Start-up measured from a false initial state
 ------------------------------------------------
 With all nodes at zero at the start, the electrode step charged CIN through the
 summing nodes and lifted them to the electrode voltage, far from any real
-power-up. The startup bench now starts with CIN charged to the electrode voltage
+power-up (startup bench, slow_cold: 990 us). The startup bench now starts with CIN charged to the electrode voltage
 and the summing nodes at 0 V.
 
 4.3 Overlapping symbols shorted nets
