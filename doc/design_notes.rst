@@ -124,10 +124,10 @@ is drawn from the outputs (restore bench, tt).
 3.9 Offset of 24 mV after the restore under mismatch
 ----------------------------------------------------
 When the gates rose in microseconds, the channel charge of the elements was left
-on the summing nodes, and its mismatch gave up to 24.4 mV of output offset (30
-samples at 70 C). A 4 pF capacitor on each gate line now lets the gates rise over
+on the summing nodes, and its mismatch gave up to 24.4 mV of output offset
+(restore bench, 30 samples at 70 C, in a whole ``signoff run``). A 4 pF capacitor on each gate line now lets the gates rise over
 about 10 ms, while the elements still conduct, so most of the charge drains to the
-output. The worst of 30 samples is 11.9 mV.
+output. The worst of 30 samples is 11.9 mV in the last ``signoff run``.
 
 4 Channel and benches
 =====================
@@ -135,15 +135,15 @@ output. The worst of 30 samples is 11.9 mV.
 4.1 Restore offset of 29 mV at typical
 --------------------------------------
 The 100 Hz sine ran through the release of the restore, and its value there was
-held on CF as offset, as in any AC-coupled amplifier (29 mV, restore bench, tt). The restore bench now
-starts its sine after the hold.
+held on CF as offset, as in any AC-coupled amplifier (29 mV, restore bench, tt).
+The restore bench now starts its sine after the hold.
 
 4.2 Start-up measured from a false initial state
 ------------------------------------------------
 With all nodes at zero at the start, the electrode step charged CIN through the
 summing nodes and lifted them to the electrode voltage, far from any real
-power-up (startup bench, slow_cold: 990 us). The startup bench now starts with CIN charged to the electrode voltage
-and the summing nodes at 0 V.
+power-up (startup bench, slow_cold: 990 us). The startup bench now starts with
+CIN charged to the electrode voltage and the summing nodes at 0 V.
 
 4.3 Overlapping symbols shorted nets
 ------------------------------------
