@@ -15,7 +15,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist typical bench test check signoff clean
+.PHONY: all netlist typical bench test check signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -42,6 +42,10 @@ typical: netlist
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# once-off runs of the block benches at the crossings of the ranges, outside CI
+crossings: netlist
+	scripts/crossings.sh
 
 # ============================================================================
 # Tests
