@@ -54,9 +54,10 @@ specification was eased.
      - Low-threshold pfet mirror and nfets; design target 1.45 V at slow_cold.
      - Row startup at every corner; row bias_supply (bias bench DC sweep from
        1.2 V to 1.98 V: core current at 1.55 V against 1.98 V).
-     - Met. Start-up 70 to 81 us; core at 1.55 V is 93.4 % at slow_cold. The
-       once-off runs at ss and ff at 1.62 V, 70 C are part of the crossings,
-       still open.
+     - Met. Start-up 70 to 81 us; core at 1.55 V is 93.4 % at slow_cold. At
+       the crossings ss and ff at 1.62 V, 70 C the core at 1.55 V is 95.8 %
+       and 96.0 to 96.2 % (bias bench, ``make crossings`` on revision 04d408a,
+       Radsil at the crossings of the ranges, section 3).
    * - R3
      - A pseudo-resistor with a fixed gate drive gains 30 to 55 times in
        conductance from tt to fast_hot, so the lower corner reaches 4 to 6 Hz;
@@ -68,8 +69,10 @@ specification was eased.
      - Rows rpr_low, rpr_high and rpr_mismatch (pseudores bench); row f_low with
        the ac bench swept from 1e-5 Hz.
      - Met. RPR 1.8e12 to 2.9e13 ohm over the corners, 1.16e12 ohm worst of 30
-       samples at 70 C; f_low 0.014 to 0.21 Hz. The run at ff, 1.62 V, 70 C is
-       part of the crossings, still open.
+       samples at 70 C; f_low 0.014 to 0.21 Hz. At ff, 1.62 V, 70 C RPR is
+       1.53e12 ohm with low passives and 1.67e12 ohm with high passives
+       (pseudores bench, ``make crossings`` on revision 04d408a, Radsil at the
+       crossings of the ranges, section 3).
    * - R4
      - The noise budget assumed gm/ID of 36 and left the folding sinks at 8 uA
        with L of 20 um, whose flicker noise alone is about 4.9 uVrms.

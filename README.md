@@ -155,8 +155,8 @@ table to `doc/crossings.rst`:
 
 `signoff/pending` lists what is not built or not met: the drawn OTA, CMFB and
 pseudo-resistors, the real-number model with its ten-second record and its
-agreement row, the datasheet, the planted faults still to come, the crossings of
-section 7 of the plan and the make targets that go with the corners.
+agreement row, the datasheet, the planted faults still to come and the make
+targets that go with the corners.
 
 ## 7 Documents
 
