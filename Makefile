@@ -15,7 +15,8 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist typical bench test check signoff clean
+.PHONY: all netlist typical bench test check signoff clean \
+        cmrr_split overload_run offset_rwave
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -42,6 +43,33 @@ typical: netlist
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# ============================================================================
+# Sweeps
+# ============================================================================
+
+# Each sweep keeps its signoff runs, its log and its summary in build/sweeps/NAME.
+SWEEPS := build/sweeps
+
+cmrr_split: netlist
+	@rm -rf $(SWEEPS)/$@ && mkdir -p $(SWEEPS)/$@
+	signoff sim sweeps/cmrr_split.toml cmrr --corner tt,tt_caps,tt_fets,tt_kit,tt_small \
+	    --samples 30 -j 3 --out $(SWEEPS)/$@/signoff > $(SWEEPS)/$@/sim.log 2>&1; \
+	    status=$$?; cat $(SWEEPS)/$@/sim.log; exit $$status
+	$(PYTHON) scripts/cmrr_split.py $(SWEEPS)/$@/signoff/spec/values.csv > $(SWEEPS)/$@/summary.txt
+	@cat $(SWEEPS)/$@/summary.txt
+
+overload_run: netlist
+	@rm -rf $(SWEEPS)/$@ && mkdir -p $(SWEEPS)/$@
+	signoff sim sweeps/overload.toml overload --corner tt,slow_cold --at pulse=0,1 \
+	    -j 3 --out $(SWEEPS)/$@/signoff > $(SWEEPS)/$@/sim.log 2>&1; \
+	    status=$$?; cat $(SWEEPS)/$@/sim.log; exit $$status
+
+offset_rwave: netlist
+	@rm -rf $(SWEEPS)/$@ && mkdir -p $(SWEEPS)/$@
+	signoff sim sweeps/offset_rwave.toml rwave --corner tt,slow_cold,fast_hot --at temp=70 \
+	    -j 3 --out $(SWEEPS)/$@/signoff > $(SWEEPS)/$@/sim.log 2>&1; \
+	    status=$$?; cat $(SWEEPS)/$@/sim.log; exit $$status
 
 # ============================================================================
 # Tests
