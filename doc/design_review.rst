@@ -89,7 +89,8 @@ specification was eased.
      - Row cmrr with 30 samples. A make target running the cmrr bench with
        capacitor mismatch alone and with transistor mismatch alone.
      - Row met, 88.0 dB worst of 30 samples (stretch 80 dB met). The split make
-       target is not built yet and comes with the corners.
+       target is built, and capacitor mismatch alone gives 96.6 dB worst
+       (Radsil sweeps, section 1).
    * - R6
      - A 200 mV electrode step clips the outputs, and the summing nodes then
        discharge through femtoampere currents, so recovery takes seconds at tt
@@ -100,8 +101,8 @@ specification was eased.
      - Rows restore_gain, restore_offset, restore_offset_mismatch and
        restore_switch. A make target with a 20 s transient and the step at tt
        and slow_cold, with and without a 10 ms EN-low pulse.
-     - Rows met (section 4). The 20 s make target is not built yet and comes
-       with the corners.
+     - Rows met (section 4). The 20 s make target is built (Radsil sweeps,
+       section 2).
    * - R7
      - 180 uS of gm at 5 uA is above the weak-inversion ceiling, so the upper
        corner and the thermal noise were optimistic.
@@ -184,7 +185,9 @@ line lets the gates rise over about 10 ms when the hold ends.
        the estimated error. Biasing the well at the summing node's DC level
        through a follower would remove it.
      - A make target with an R-wave pulse train at 70 C for several RPR CF.
-     - Open. Not built; listed in pending.
+     - Open. The target is built, and the baseline shifts by 11.4 to 13.5 mV at
+       70 C, of which 5.8 to 7.0 mV is nonlinear (Radsil sweeps, section 3).
+       Listed in pending.
    * - C3
      - The hold was 0.31 to 0.76 ms with mirror devices of a few square microns
        (23 % current sigma), close to the 0.2 ms it must cover.

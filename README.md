@@ -145,12 +145,20 @@ Run the project's tests and the whole sign-off, as CI does:
 
 One bench at one corner while designing: `make bench BENCH=ac CORNER=slow_cold`.
 
+Three sweeps record the channel beyond the rows of the specification (Radsil
+sweeps). Each runs in a few minutes at most on three cores and keeps its runs in
+`build/sweeps/NAME`:
+
+    make cmrr_split      # CMRR at tt under capacitor and transistor mismatch apart
+    make overload_run    # 20 s after a 200 mV electrode step, with and without an EN pulse
+    make offset_rwave    # output baseline under an R-wave-like pulse train at 70 C
+
 ## 6 Open items
 
 `signoff/pending` lists what is not built or not met: the drawn OTA, CMFB and
 pseudo-resistors, the real-number model with its ten-second record and its
 agreement row, the datasheet, the planted faults still to come, the crossings of
-section 7 of the plan and the make targets that go with the corners.
+section 7 of the plan and the rectification that the R-wave sweep measures.
 
 ## 7 Documents
 
@@ -158,3 +166,4 @@ section 7 of the plan and the make targets that go with the corners.
 |---|---|
 | doc/design_review.rst | failing cases found by review, with fix and covering run |
 | doc/design_notes.rst | design failures met, with cause and fix |
+| doc/sweeps.rst | CMRR split, overload recovery and R-wave baseline, from their make targets |
