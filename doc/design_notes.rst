@@ -46,6 +46,25 @@ Both halves of each top source now sit on cmc, which doubles the transconductanc
 Start-up is 70 to 81 us at every corner and the common-mode loop keeps 75 to 80
 degrees (startup and stb benches, the last ``signoff run``).
 
+1.7 DC gain of 74 to 76 dB with the real loads
+----------------------------------------------
+Biased by the bias block and loaded by the feedback network, the
+pseudo-resistors and 5 pF as in the channel, the OTA has 75.07 dB of open-loop
+gain at tt, 74.09 dB at slow_cold and 75.70 dB at fast_hot (ota bench). With
+ideal bias currents and 5 pF alone it had 87.85, 87.89 and 87.37 dB. A copy of
+the bench outside the project with the pseudo-resistor outputs moved to 0.7 V
+sources reads 87.91, 87.26 and 87.74 dB, so the real bias costs at most 0.6 dB
+and the rest is the output load of the pseudo-resistor block.
+
+The replica's source is the output, so the output conductance of the replica's
+sink and of the lift current source reaches the output through the replica
+diode. Each output sees about 37 nS there, against about 11 nS of the OTA's
+own, and the 4 um nfet of the sink gives 34 nS of it (AC current and operating
+point of a copy of the bench outside the project, tt). The channel benches
+always carried this load, so their figures do not move. The differential loop
+gain at 100 Hz is 32.7 dB and the common-mode loop gain at 1 Hz is 50.1 dB
+(cmfb bench, tt). Not fixed. Row ota_gain is listed in pending.
+
 2 Bias
 ======
 

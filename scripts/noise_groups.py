@@ -6,8 +6,9 @@
 
 Reads the 'print all' dump of a noise2 plot (lines 'inoise_total... = value')
 and prints one line 'noise_GROUP_uvrms = value' a group.  Contributions add
-in power.  Every device must fall in exactly one group, and the groups must
-add up to the total, or the script fails.
+in power.  Every device must fall in exactly one group, the groups must add
+up to the total, and every group that a row judges must hold a device, or the
+script fails.
 """
 
 import math
@@ -28,6 +29,10 @@ GROUPS = [
     ("pseudores", r"\.xpr\."),
     ("bias",      r"\.xbias\."),
 ]
+
+# Groups that a row judges. Renumbered device names would leave such a group
+# empty and print 0, which passes its row, so an empty one fails the script.
+REQUIRED = ("sinks",)
 
 LINE = re.compile(r"^\s*(inoise_total\S*)\s*=\s*(\S+)\s*$")
 TOTAL = "inoise_total"
@@ -72,25 +77,46 @@ def device_totals(values):
     return devices
 
 
-def group(devices, groups=GROUPS):
-    power = {label: 0.0 for label, _ in groups}
-    for device, value in devices.items():
+def assign(devices, groups=GROUPS):
+    """Return {group: [device, ...]}, each device in the first group it matches."""
+    members = {label: [] for label, _ in groups}
+    for device in devices:
         for label, pattern in groups:
             if re.search(pattern, device):
-                power[label] += value ** 2
+                members[label].append(device)
                 break
         else:
             raise NoiseError(f"device {device} is in no group")
-    return {label: math.sqrt(p) for label, p in power.items()}
+    return members
 
 
-def summarise(text, groups=GROUPS):
+def combine(devices, members):
+    return {label: math.sqrt(sum(devices[name] ** 2 for name in names))
+            for label, names in members.items()}
+
+
+def group(devices, groups=GROUPS):
+    return combine(devices, assign(devices, groups))
+
+
+def check_required(members, required):
+    for label in required:
+        if label not in members:
+            raise NoiseError(f"group {label} is judged by a row but is not a group")
+        if not members[label]:
+            raise NoiseError(f"group {label} holds no device, so its row would read 0")
+
+
+def summarise(text, groups=GROUPS, required=()):
     values = parse(text)
-    grouped = group(device_totals(values), groups)
+    devices = device_totals(values)
+    members = assign(devices, groups)
+    grouped = combine(devices, members)
     total = values[TOTAL]
     summed = math.sqrt(sum(v ** 2 for v in grouped.values()))
     if total <= 0 or abs(summed - total) > CLOSURE * total:
         raise NoiseError(f"groups add to {summed:.4g} V, total is {total:.4g} V")
+    check_required(members, required)
     return grouped
 
 
@@ -99,7 +125,7 @@ def main(argv):
         os.environ.get("SIGNOFF_DIR", "."), "noise_devices.txt")
     try:
         with open(path) as handle:
-            grouped = summarise(handle.read())
+            grouped = summarise(handle.read(), required=REQUIRED)
     except (OSError, NoiseError) as error:
         print(f"noise_groups: {error}", file=sys.stderr)
         return 1

@@ -45,6 +45,7 @@ def prepare(tmp_path, bench, standin, params):
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     body = body.replace("\n.end\n", f"\n{params}\n.end\n")
     deck = tmp_path / "benches" / f"{bench}.sp"
+    deck.parent.mkdir(exist_ok=True)
     deck.write_text(f"{title}\n.param vdd=1.8\n{body}")
     return deck
 
@@ -242,3 +243,65 @@ def test_op_picks_the_least_margin_in_either_order(tmp_path, params):
     figures = run_op(tmp_path / "bench", params)
     assert figures["margin_min_mv"] == pytest.approx(min(margin_p, margin_n), abs=0.01)
     assert abs(margin_p - margin_n) > 20
+
+
+# ============================================================================
+# Block benches
+# ============================================================================
+
+def run_blocks(tmp_path, bench, standin, params="", kit=False):
+    deck = prepare(tmp_path, f"blocks/{bench}", "", params)
+    head = f".include {STANDINS / standin}\n"
+    if kit:
+        head = f".lib {PDK_LIB} tt\n" + head
+    deck.write_text(deck.read_text().replace(".option", head + ".option", 1))
+    return dict(simulate(deck))
+
+
+def loop_gain_db(gain, pole1, pole2, f):
+    return 20 * math.log10(gain / abs((1 + 1j * f / pole1) * (1 + 1j * f / pole2)))
+
+
+@pytest.mark.parametrize("params", ["", ".param adm=300 acm=1000 pd2=50k pc1=3 pc2=500k"])
+def test_cmfb_both_loops(tmp_path, params):
+    values = {"adm": 1000, "pd1": 100, "pd2": 200e3, "acm": 300, "pc1": 1e3, "pc2": 2e6}
+    for name, value in re.findall(r"(\w+)=([\w.]+)", params):
+        values[name] = float(value.replace("k", "e3"))
+    figures = run_blocks(tmp_path, "cmfb", "loops.spice", params)
+    pm, ugf = loop_margin(values["adm"], values["pd1"], values["pd2"])
+    cmfb_pm, cmfb_ugf = loop_margin(values["acm"], values["pc1"], values["pc2"])
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+    assert figures["cmfb_pm_deg"] == pytest.approx(cmfb_pm, abs=0.5)
+    assert figures["cmfb_ugf_hz"] == pytest.approx(cmfb_ugf, rel=0.02)
+    assert figures["loop_gain_db"] == pytest.approx(
+        loop_gain_db(values["adm"], values["pd1"], values["pd2"], 100), abs=0.05)
+    assert figures["cmfb_loop_gain_db"] == pytest.approx(
+        loop_gain_db(values["acm"], values["pc1"], values["pc2"], 1), abs=0.05)
+
+
+# The stand-in's gain is GM times RO and RLOAD in parallel, into the bench's
+# 5 pF and 15 fF and the stand-in's CF of 0.4 pF.
+@pytest.mark.parametrize("params, rload, least", [
+    (".param vda=1.3", 1e9, "tail"),
+    (".param rload=1e16 vdb=0.15", 1e16, "mirror"),
+])
+def test_ota_loaded_gain_and_least_margin(tmp_path, params, rload, least):
+    figures = run_blocks(tmp_path, "ota", "ota.spice", params, kit=True)
+    gm, ro, load = 10e-6, 1e9, 5e-12 + 15e-15 + 0.4e-12
+    gain = gm / (1 / ro + 1 / rload)
+    pole = 1 / (2 * math.pi * load / (1 / ro + 1 / rload))
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+    assert figures["ol_gain_100hz_db"] == pytest.approx(
+        20 * math.log10(gain / abs(1 + 1j * 100 / pole)), abs=0.02)
+    assert figures["ugf_hz"] == pytest.approx(gm / (2 * math.pi * load), rel=0.02)
+    assert figures["idd_ua"] == pytest.approx(1.8 / 180e3 * 1e6, rel=1e-3)
+    assert figures["fold_v"] == pytest.approx(0.31, abs=1e-6)
+
+    margins = {name: value for name, value in figures.items()
+               if name.startswith("margin_") and name != "margin_min_mv"}
+    assert len(margins) == 23
+    ordered = sorted(margins.values())
+    assert figures["margin_min_mv"] == pytest.approx(ordered[0], abs=1e-6)
+    assert figures[f"margin_{least}_mv"] == pytest.approx(ordered[0], abs=1e-6)
+    assert ordered[1] - ordered[0] > 20

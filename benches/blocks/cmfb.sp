@@ -3,43 +3,57 @@
 * ----------------------------------------------------------------------------
 .option gmin=1e-18 num_threads=1
 
-xdut   sp sn otap otan cmc ib_ota vdd 0   radsil_ota
-xcmfb  outp outn vocm cmc ib_cmfb vdd 0   radsil_cmfb
+xdut   sp sn otap otan cmc ib_ota vdd 0        radsil_ota
+xcmfb  outp outn vocm cmc ib_cmfb vdd 0        radsil_cmfb
+xbias  en ib_ota ib_cmfb ib_pr vdd 0           radsil_bias
+xcap   elp eln sp sn outp outn                 radsil_capfb
+xpr    sp sn outp outn ib_pr en vdd 0          radsil_pseudores
 
 * ============================================================================
-* Supply, references and loads
+* Supply, enable and references
 * ============================================================================
 
-vdd    vdd   0  {vdd}
-vvocm  vocm  0  0.7
-iota   ib_ota   0  1u
-icmfb  ib_cmfb  0  1u
+vdd    vdd      0        {vdd}
+venx   enx      0        {vdd}
+ren    enx      en       1k
+vvocm  vocm     0        0.7
 
-cloadp outp  0  5p
-cloadn outn  0  5p
+* electrodes
+vsrcp  srcp     0        1.0
+vsrcn  srcn     0        0.8
+rsrcp  srcp     elp      10k
+rsrcn  srcn     eln      10k
 
 * ============================================================================
-* Feedback network
+* Loads
 * ============================================================================
 
-* Ideal capacitors of the MIM values. The 1 Tohm resistors stand in for the
-* pseudo-resistors and only set the DC level of the summing nodes.
-vsrcp  srcp  0  1.0
-vsrcn  srcn  0  0.8
-rsrcp  srcp  elp  10k
-rsrcn  srcn  eln  10k
-cinp   elp   sp   40p
-cinn   eln   sn   40p
-cfp    outn  sp   0.4p
-cfn    outp  sn   0.4p
-rprp   outn  sp   1e12
-rprn   outp  sn   1e12
+* next stage
+cloadp outp     0        5p
+cloadn outn     0        5p
 
-* probes: a series voltage and a shunt current at each OTA output
-vprbp  outp  otap  dc 0  ac 0
-vprbn  outn  otan  dc 0  ac 0
-iprbp  0     outp  dc 0  ac 0
-iprbn  0     outn  dc 0  ac 0
+* wire loads of the channel
+cbpp   elp      0        0.40p
+cbpn   eln      0        0.40p
+cwsp   sp       0        10f
+cwsn   sn       0        10f
+cwop   outp     0        15f
+cwon   outn     0        15f
+cwbo   ib_ota   0        10f
+cwbc   ib_cmfb  0        10f
+cwbp   ib_pr    0        10f
+cwcm   cmc      0        5f
+cwen   en       0        5f
+
+* ============================================================================
+* Loop break at the OTA outputs
+* ============================================================================
+
+* a series voltage and a shunt current at each OTA output
+vprbp  outp     otap     dc 0  ac 0
+vprbn  outn     otan     dc 0  ac 0
+iprbp  0        outp     dc 0  ac 0
+iprbn  0        outn     dc 0  ac 0
 
 .control
 set num_threads=1
@@ -97,14 +111,24 @@ let tcm_ph = cph(tcm) * 180 / pi
 let tdm_db = db(tdm)
 let tdm_ph = cph(tdm) * 180 / pi
 
+* ============================================================================
+* Common-mode loop figures
+* ============================================================================
+
 meas ac cmfb_ugf_hz when tcm_db=0 fall=last
 meas ac tcm_ph_c find tcm_ph at=cmfb_ugf_hz
 meas ac cmfb_loop_gain_db find tcm_db at=1
+let cmfb_pm_deg = 180 + tcm_ph_c
+print cmfb_pm_deg
+
+* ============================================================================
+* Differential loop figures
+* ============================================================================
+
 meas ac ugf_hz when tdm_db=0 fall=last
 meas ac tdm_ph_c find tdm_ph at=ugf_hz
 meas ac loop_gain_db find tdm_db at=100
-let cmfb_pm_deg = 180 + tcm_ph_c
 let pm_deg = 180 + tdm_ph_c
-print cmfb_pm_deg pm_deg
+print pm_deg
 .endc
 .end

@@ -38,7 +38,9 @@ from the transistor schematics (no block is drawn yet) and were made by one
 `signoff run signoff/radsil.toml` on this revision, by the bench named in the
 last column, which writes them to `build/signoff/radsil/spec/values.csv`.
 Rows with samples give the worst of 30 fixed-seed mismatch samples. Every row
-listed is met at tt, slow_cold and fast_hot in that run; only the model row is
+listed is met at tt, slow_cold and fast_hot in that run except ota_gain, which
+is missed at slow_cold (74.09 dB) because the pseudo-resistor block loads the
+OTA outputs (Radsil design notes, section 1.7). That row and the model row are
 open.
 
 | Row | Figure | Limit | tt | Source | Run |
@@ -58,7 +60,7 @@ open.
 | startup | startup.settle_us | at most 200 us | 72.1 us | schematic | signoff run, startup bench |
 | model | model.gain_error_db | at most 0.3 dB | not built |  |  |
 | headroom | op.margin_min_mv, 0 C and 70 C | at least 50 mV | 105.2 mV | schematic | signoff run, op bench |
-| ota_gain | ota.dc_gain_db | at least 75 dB | 87.9 dB | schematic | signoff run, ota bench |
+| ota_gain | ota.dc_gain_db, loaded as in the channel | at least 75 dB | 75.07 dB | schematic | signoff run, ota bench |
 | rpr_low, rpr_high | pseudores.rpr_ohm | 1e12 to 1e16 ohm | 1.45e13 ohm | schematic | signoff run, pseudores bench |
 | rpr_mismatch | pseudores.rpr_ohm, 70 C, 30 samples | at least 1e12 ohm | 1.16e12 ohm | schematic | signoff run, pseudores bench |
 | noise_sinks | noise.noise_sinks_uvrms | at most 1.5 uVrms | 0.80 uVrms | schematic | signoff run, noise bench |
@@ -153,10 +155,10 @@ table to `doc/crossings.rst`:
 
 ## 6 Open items
 
-`signoff/pending` lists what is not built or not met: the drawn OTA, CMFB and
-pseudo-resistors, the real-number model with its ten-second record and its
-agreement row, the datasheet, the planted faults still to come and the make
-targets that go with the corners.
+`signoff/pending` lists what is not built or not met: the OTA's loaded gain at
+slow_cold, the drawn OTA, CMFB and pseudo-resistors, the real-number model with
+its ten-second record and its agreement row, the datasheet, the planted faults
+still to come and the make targets that go with the corners.
 
 ## 7 Documents
 
