@@ -4,7 +4,7 @@
 .option gmin=1e-18 num_threads=1 method=gear
 
 xbias  en ib_ota ib_cmfb ib_pr vdd 0  radsil_bias
-xpr    sp sn outp outn ib_pr en vdd 0  radsil_pseudores
+xpr    sp sn outp outn vocm ib_pr en vdd 0  radsil_pseudores
 vdd    vdd   0  {vdd}
 * EN: 10 us low at 100 us, and a step source that holds it low for an op
 .csparam vsupply={vdd}
@@ -19,6 +19,7 @@ xlcmfb ib_cmfb ib_cmfb vdd vdd  sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * outputs held at VOCM; 10 mV across each element, in both directions
+vvocm  vocm  0  0.7
 vop    outp  0  0.7
 von    outn  0  0.7
 vsp    sp    0  0.69

@@ -13,6 +13,7 @@ venx   enx   0  pwl(0 0 10u {vdd} 1m {vdd} 1.00001m 0 1.05m 0 1.05001m {vdd})
 
 vsrcp  srcp  0  1.0
 vsrcn  srcn  0  0.8
+.csparam vsupply={vdd}
 
 * Before the ramp the electrodes have long been on and the chip off, so
 * CIN holds the electrode voltage and the summing nodes sit at 0 V.
@@ -20,13 +21,15 @@ vsrcn  srcn  0  0.8
 
 .control
 set num_threads=1
-save outp outn @r.xdut.xloop.xbias.xr1.rbody[i]
-tran 1u 2m 0 1u uic
+save outp outn xdut.xloop.xpr.rst @r.xdut.xloop.xbias.xr1.rbody[i]
+
+* on through the release of the restore hold, which ends 15 to 35 ms after EN
+tran 1u 45m 0 4u uic
 
 * core current through the PTAT resistor, against its final value
 let icore = abs(@r.xdut.xloop.xbias.xr1.rbody[i])
 meas tran icore_ramp avg icore from=0.9m to=0.99m
-meas tran icore_en avg icore from=1.9m to=2m
+meas tran icore_en avg icore from=44m to=45m
 let cm_error = abs((v(outp) + v(outn)) / 2 - 0.7)
 
 * last time each quantity was out of its band, in its window: the largest
@@ -47,6 +50,13 @@ let settle_ramp_us = (t_core_ramp + t_cm_ramp + abs(t_core_ramp - t_cm_ramp)) / 
 let settle_en_us = (t_core_en + t_cm_en + abs(t_core_en - t_cm_en)) / 2 * 1e6
 let settle_us = (settle_ramp_us + settle_en_us + abs(settle_ramp_us - settle_en_us)) / 2
 let icore_ua = icore_en * 1e6
-print settle_us settle_ramp_us settle_en_us icore_ua
+
+* release of the hold: the largest common-mode error from 0.1 ms before it
+let half = vsupply / 2
+meas tran t_release when v(xdut.xloop.xpr.rst)=$&half fall=last
+let from_release = time ge (t_release - 0.1m)
+let release_cm_mv = vecmax(cm_error * from_release) * 1000
+let release_ms = t_release * 1000
+print settle_us settle_ramp_us settle_en_us icore_ua release_cm_mv release_ms
 .endc
 .end

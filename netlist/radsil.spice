@@ -20,7 +20,7 @@ xloop elp eln outp outn outp outn vocm en vdd vss radsil_loop
 
 * blocks
 xcap  elp eln sp sn outp outn               radsil_capfb
-xpr   sp sn outp outn ib_pr en vdd vss      radsil_pseudores
+xpr   sp sn outp outn vocm ib_pr en vdd vss radsil_pseudores
 xota  sp sn otap otan cmc ib_ota vdd vss    radsil_ota
 xcmfb outp outn vocm cmc ib_cmfb vdd vss    radsil_cmfb
 xbias en ib_ota ib_cmfb ib_pr vdd vss       radsil_bias

@@ -141,6 +141,35 @@ def test_stb_loop_below_unity_prints_no_margin(tmp_path):
 def test_supply(tmp_path):
     figures = run_bench(tmp_path, "supply", ".param rsupply=18k")
     assert figures["idd_ua"] == pytest.approx(1.8 / 18e3 * 1e6, rel=1e-3)
+    assert figures["hold_clear_ms"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_supply_window_after_a_late_hold(tmp_path):
+    figures = run_bench(tmp_path, "supply", ".param thold=41m")
+    assert figures["hold_clear_ms"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_dip_hold_gain_and_offset(tmp_path):
+    # case 1 dips from 35 ms to 35.12 ms; the stand-in re-arms at 35.05 ms
+    figures = run_bench(tmp_path, "dip", ".param flow=50 vos=-7m trearm=35.05m thold=18.13m")
+    gain = GAIN * 2 / math.sqrt(5) / math.hypot(1, 100 / FHIGH)
+    assert figures["rearm_ms"] == pytest.approx(0.05, abs=0.02)
+    assert figures["hold_ms"] == pytest.approx(18.06, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.05)
+    assert figures["vos_out_mv"] == pytest.approx(7.0, abs=0.5)
+
+
+def test_dip_case_two_is_longer(tmp_path):
+    # case 2 holds the supply at 0 V for 1 ms, so its dip ends at 36.02 ms
+    figures = run_bench(tmp_path, "dip", ".param dipcase=2 flow=50 trearm=36.52m thold=10m")
+    assert figures["rearm_ms"] == pytest.approx(1.52, abs=0.05)
+    assert figures["hold_ms"] == pytest.approx(10.5, abs=0.05)
+
+
+def test_dip_without_a_new_hold_prints_no_hold(tmp_path):
+    figures = run_bench(tmp_path, "dip", ".param flow=50")
+    assert "hold_ms" not in figures
+    assert "rearm_ms" not in figures
 
 
 def test_restore_gain_and_offset(tmp_path):
@@ -158,16 +187,30 @@ def run_startup(tmp_path, params=""):
 
 def test_startup_common_mode_is_later(tmp_path):
     figures = run_startup(tmp_path)
-    assert figures["settle_ramp_us"] == pytest.approx(10 + 50 * math.log(0.7 / 0.02), abs=2)
-    assert figures["settle_en_us"] == pytest.approx(50 * math.log(0.2 / 0.02), abs=2)
+    assert figures["settle_ramp_us"] == pytest.approx(10 + 50 * math.log(0.7 / 0.02), abs=5)
+    assert figures["settle_en_us"] == pytest.approx(50 * math.log(0.2 / 0.02), abs=5)
     assert figures["settle_us"] == pytest.approx(figures["settle_ramp_us"], abs=1e-6)
     assert figures["icore_ua"] == pytest.approx(1.0, rel=1e-3)
 
 
+def test_startup_release_inside_the_band(tmp_path):
+    figures = run_startup(tmp_path)
+    assert figures["release_cm_mv"] == pytest.approx(5.0, abs=0.2)
+    assert figures["release_ms"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_startup_release_outside_the_band_sets_the_settling(tmp_path):
+    figures = run_startup(tmp_path, ".param bump=30m trelease=25m")
+    assert figures["release_cm_mv"] == pytest.approx(30.0, abs=0.5)
+    late = 25e-3 + 50e-6 * math.log(30 / 20) - 1.05e-3
+    assert figures["settle_en_us"] == pytest.approx(late * 1e6, abs=6)
+    assert figures["settle_us"] == pytest.approx(figures["settle_en_us"], abs=1e-6)
+
+
 def test_startup_core_is_later(tmp_path):
     figures = run_startup(tmp_path, ".param tcore=100u tcm=10u")
-    assert figures["settle_ramp_us"] == pytest.approx(10 + 100 * math.log(10), abs=2)
-    assert figures["settle_en_us"] == pytest.approx(100 * math.log(10), abs=2)
+    assert figures["settle_ramp_us"] == pytest.approx(10 + 100 * math.log(10), abs=5)
+    assert figures["settle_en_us"] == pytest.approx(100 * math.log(10), abs=5)
     assert figures["settle_us"] == pytest.approx(figures["settle_ramp_us"], abs=1e-6)
 
 

@@ -14,7 +14,7 @@ PORTS = {
     "radsil_ota":       "inp inn outp outn cmc ib vdd vss",
     "radsil_cmfb":      "outp outn vocm cmc ib vdd vss",
     "radsil_capfb":     "elp eln sp sn outp outn",
-    "radsil_pseudores": "sp sn outp outn ib en vdd vss",
+    "radsil_pseudores": "sp sn outp outn vocm ib en vdd vss",
     "radsil_bias":      "en ib_ota ib_cmfb ib_pr vdd vss",
 }
 DECKS = sorted((ROOT / "benches").rglob("*.sp"))

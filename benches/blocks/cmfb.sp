@@ -7,7 +7,7 @@ xdut   sp sn otap otan cmc ib_ota vdd 0        radsil_ota
 xcmfb  outp outn vocm cmc ib_cmfb vdd 0        radsil_cmfb
 xbias  en ib_ota ib_cmfb ib_pr vdd 0           radsil_bias
 xcap   elp eln sp sn outp outn                 radsil_capfb
-xpr    sp sn outp outn ib_pr en vdd 0          radsil_pseudores
+xpr    sp sn outp outn vocm ib_pr en vdd 0     radsil_pseudores
 
 * ============================================================================
 * Supply, enable and references

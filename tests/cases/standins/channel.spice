@@ -4,9 +4,11 @@
 * Differential gain GAIN with one high-pass pole FLOW and one low-pass pole
 * FHIGH, common-mode gain GCM at every frequency above FLOW, and a fixed
 * differential output offset VOS. It draws VDD / RSUPPLY from the supply.
-* Its resistors are noiseless.
+* Its resistors are noiseless. The restore line xloop.xpr.rst is high for
+* THOLD after the start and again for THOLD from TREARM.
 
 .param gain=100 flow=0.3 fhigh=20k gcm=0.01 vos=5m rsupply=36k
+.param thold=20m trearm=1
 
 .subckt radsil elp eln outp outn vocm en vdd vss
 * differential path
@@ -25,6 +27,17 @@ rhpc  hpc  0    {1 / (6.283185307 * flow * 1u)}  noisy=0
 * supply
 rsup  vdd  vss  {rsupply}  noisy=0
 
+* restore line
+xloop vdd  radsil_standin_loop
+
 bp    outp 0  v = v(vocm) + (gain * v(lpd) + vos) / 2 + gcm * v(hpc) / 2
 bn    outn 0  v = v(vocm) - (gain * v(lpd) + vos) / 2 - gcm * v(hpc) / 2
 .ends radsil
+
+.subckt radsil_standin_loop vdd
+xpr   vdd  radsil_standin_hold
+.ends radsil_standin_loop
+
+.subckt radsil_standin_hold vdd
+brst  rst  0  v = (time < thold || (time > trearm && time < trearm + thold)) ? v(vdd) : 0
+.ends radsil_standin_hold

@@ -35,7 +35,7 @@ esp   sp   0  outn 0  1
 esn   sn   0  outp 0  1
 .ends radsil_capfb
 
-.subckt radsil_pseudores sp sn outp outn ib en vdd vss
+.subckt radsil_pseudores sp sn outp outn vocm ib en vdd vss
 rib   ib   vss  1meg  noisy=0
 .ends radsil_pseudores
 

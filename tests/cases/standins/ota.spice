@@ -65,7 +65,7 @@ cfp   sp   outn  {cf}
 cfn   sn   outp  {cf}
 .ends radsil_capfb
 
-.subckt radsil_pseudores sp sn outp outn ib en vdd vss
+.subckt radsil_pseudores sp sn outp outn vocm ib en vdd vss
 rlp   sp   outn  {rload}  noisy=0
 rln   sn   outp  {rload}  noisy=0
 rib   ib   vss   1meg     noisy=0

@@ -12,7 +12,7 @@ rcmfb ib_cmfb vss  1meg  noisy=0
 rpr   ib_pr   vss  1meg  noisy=0
 .ends radsil_bias
 
-.subckt radsil_pseudores sp sn outp outn ib en vdd vss
+.subckt radsil_pseudores sp sn outp outn vocm ib en vdd vss
 bp  sp outn  i = v(sp, outn) / (v(en) > 0.9 ? rpr : rrestore)
 bn  sn outp  i = v(sn, outp) / (v(en) > 0.9 ? rpr * 2 : rrestore * 2)
 brst rst vss  v = (v(en) < 0.9 || (time > 100u && time < 110u + hold)) ? v(vdd) : 0
