@@ -5,10 +5,10 @@
 .include fixture.spice
 .option gmin=1e-18 num_threads=1 method=gear
 
-* case 1: 1.0 V for 100 us; case 2: 0 V for 1 ms
+* case 1: 1.0 V for 100 us; case 2: 0 V for 1 ms; case 3: 0 V for 100 us
 .param dipcase=1
 .param diplevel={dipcase == 1 ? 1.0 : 0}
-.param dipwidth={dipcase == 1 ? 100u : 1m}
+.param dipwidth={dipcase == 2 ? 1m : 100u}
 .param dipstart=35m
 .param dipend={dipstart + 20u + dipwidth}
 

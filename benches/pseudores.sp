@@ -27,7 +27,7 @@ vsn    sn    0  0.71
 
 .control
 set num_threads=1
-save vsp#branch vsn#branch
+save vsp#branch vsn#branch von#branch vvocm#branch
 
 * elements in use: EN high and the hold long over
 op
@@ -38,6 +38,28 @@ let rpr_ohm = rpr_p
 print rpr_ohm
 let rpr_ohm = rpr_n
 print rpr_ohm
+let replica_na = -i(vvocm) * 1e9
+print replica_na
+
+* load on an output apart from the elements: the summing node moved with its
+* output over the output swing, so only the gate bias and the junctions draw
+set loads = ( )
+foreach level 0.45 0.46 0.7 0.71 1.25 1.26
+  alter von dc=$level
+  alter vsp dc=$level
+  op
+  let i_out = i(von)
+  set loads = ( $loads $curplot )
+end
+let g_low = abs({$loads[2]}.i_out - {$loads[1]}.i_out) / 0.01
+let g_mid = abs({$loads[4]}.i_out - {$loads[3]}.i_out) / 0.01
+let g_high = abs({$loads[6]}.i_out - {$loads[5]}.i_out) / 0.01
+let g_most = (g_low + g_mid + abs(g_low - g_mid)) / 2
+let g_most = (g_most + g_high + abs(g_most - g_high)) / 2
+let out_load_ohm = 1 / g_most
+print out_load_ohm
+alter von dc=0.7
+alter vsp dc=0.69
 
 * restore: EN low turns the elements fully on
 alter venlow dc=-$&vsupply

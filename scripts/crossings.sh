@@ -6,7 +6,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 config=sweeps/crossings.toml
-benches=(ota cmfb bias pseudores function)
+benches=(ota cmfb bias pseudores function op dip)
 out=build/crossings
 spec="build/signoff/crossings.sim.$(IFS=+; echo "${benches[*]}")"
 command="signoff sim $config ${benches[*]} --corner NAME --samples 0 -j 3"
@@ -46,10 +46,14 @@ for corner in $corners; do
     for name in table.md values.csv; do
         [ -f "$spec/spec/$name" ] && cp "$spec/spec/$name" "$folder/"
     done
+    # benches with cases of their own (op, dip) run in folders CORNER_CASE
     for bench in "${benches[@]}"; do
         mkdir -p "$folder/$bench"
         for name in run.log run.sp; do
             [ -f "$spec/spec/$bench/$corner/$name" ] && cp "$spec/spec/$bench/$corner/$name" "$folder/$bench/"
+        done
+        for run in "$spec/spec/$bench/$corner"_*; do
+            [ -f "$run/run.log" ] && cp "$run/run.log" "$folder/$bench/run_${run##*/$corner}.log"
         done
     done
 
@@ -58,7 +62,8 @@ for corner in $corners; do
     lines=$(grep -c . "$folder/values.csv" 2>/dev/null)
     [ "${lines:-0}" -gt 1 ] || empty="no values"
     for bench in "${benches[@]}"; do
-        [ -s "$folder/$bench/run.log" ] || empty="no log of $bench"
+        logs=$(find "$folder/$bench" -name 'run*.log' -size +0 | wc -l)
+        [ "$logs" -gt 0 ] || empty="no log of $bench"
     done
     if [ "$status" -ne 0 ] || [ -n "$empty" ]; then
         failed+=("$corner (exit $status${empty:+, $empty})")

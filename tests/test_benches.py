@@ -233,12 +233,15 @@ def test_pseudores_both_halves_and_hold(tmp_path):
     assert sorted(figures["rpr_ohm"]) == pytest.approx([5e12, 1e13], rel=1e-3)
     assert sorted(figures["restore_ohm"]) == pytest.approx([2e7, 4e7], rel=1e-3)
     assert figures["hold_ms"] == pytest.approx([9.0], abs=0.05)
+    assert figures["replica_na"] == pytest.approx([40.0], rel=1e-3)
+    assert figures["out_load_ohm"] == pytest.approx([3e12], rel=1e-3)
 
 
 def test_pseudores_longer_hold(tmp_path):
-    figures = run_block(tmp_path, "pseudores", "pseudores.spice", ".param hold=21m rpr=3e11")
+    figures = run_block(tmp_path, "pseudores", "pseudores.spice", ".param hold=21m rpr=3e11 rout=5e9")
     assert figures["hold_ms"] == pytest.approx([21.0], abs=0.05)
     assert min(figures["rpr_ohm"]) == pytest.approx(3e11, rel=1e-3)
+    assert figures["out_load_ohm"] == pytest.approx([5e9], rel=1e-3)
 
 
 PDK_LIB = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"

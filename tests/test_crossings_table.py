@@ -142,3 +142,13 @@ def test_run_without_table_recorded_as_not_run(tmp_path):
     assert line(doc, "ff_hot", "none", "ota.margin_min_mv", "none", "none", "mV", "not printed")
     assert "At ff_hot signoff wrote no table (signoff sim exited 2)" in doc
     assert "rpr_mismatch" not in doc
+
+
+def test_command_with_an_unknown_bench_fails(tmp_path):
+    runs = prepare(tmp_path)
+    text = (runs / "run.txt").read_text().replace(" function --corner", " function noisy --corner")
+    (runs / "run.txt").write_text(text)
+    result, doc = run(tmp_path, runs)
+    assert result.returncode == 1
+    assert "names no known bench" in result.stderr
+    assert doc is None
