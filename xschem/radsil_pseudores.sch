@@ -58,7 +58,7 @@ C {lab_pin.sym} -450 270 0 0 {name=l18 lab=live}
 C {lab_pin.sym} -470 300 0 0 {name=l19 lab=vss}
 T {1 Mohm pull-down, independent of the bias} -410 255 0 0 0.2 0.2 {}
 T {gate bias, shared by both halves and referred to vocm} -100 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -100 0 0 {name=MPT L=16 W=4 nf=1 mult=2
+C {sky130_fd_pr/pfet_01v8.sym} -100 -100 0 0 {name=MPT L=16 W=4 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -66,13 +66,13 @@ C {lab_pin.sym} -80 -70 0 0 {name=l20 lab=gel}
 C {lab_pin.sym} -80 -130 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -120 -100 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} -80 -100 0 0 {name=l23 lab=vdd}
-T {lift current, 2 x ib_pr} -60 -145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 50 -100 0 0 {name=RL W=0.35 L=2100 model=res_high_po spiceprefix=X mult=1}
+T {lift current, 3 x ib_pr} -60 -145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 50 -100 0 0 {name=RL W=0.35 L=1250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 50 -70 0 0 {name=l24 lab=gref}
 C {lab_pin.sym} 50 -130 0 0 {name=l25 lab=gel}
 C {lab_pin.sym} 30 -100 0 0 {name=l26 lab=vss}
-T {lift, 2 Mohm: gates 0.4 V above the replica, PTAT} 90 -145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 50 0 0 {name=MR L=2 W=10 nf=1 mult=2
+T {lift, 1.25 Mohm: gates 0.37 V above the replica, PTAT} 90 -145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 50 0 0 {name=MR L=2 W=10 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -80,7 +80,7 @@ C {lab_pin.sym} -80 80 0 0 {name=l27 lab=gref}
 C {lab_pin.sym} -80 20 0 0 {name=l28 lab=vocm}
 C {lab_pin.sym} -120 50 0 0 {name=l29 lab=gref}
 C {lab_pin.sym} -80 50 0 0 {name=l30 lab=vocm}
-T {replica at vocm, about 40 nA: no load on the outputs} -60 5 0 0 0.2 0.2 {}
+T {replica at vocm, 20 to 50 nA, wide for a small VSG: no load on the outputs} -60 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 200 0 0 {name=MNC L=1 W=100 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,7 +90,7 @@ C {lab_pin.sym} -80 230 0 0 {name=l32 lab=casc}
 C {lab_pin.sym} -120 200 0 0 {name=l33 lab=nbias}
 C {lab_pin.sym} -80 200 0 0 {name=l34 lab=vss}
 T {cascode, gate on nbias: sink 50 mV over saturation} -60 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 350 0 0 {name=MNS L=16 W=2 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} -100 350 0 0 {name=MNS L=16 W=2 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
