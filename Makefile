@@ -16,7 +16,7 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlist typical bench test check signoff clean \
-        crossings cmrr_split overload_run offset_rwave
+        crossings cmrr_split overload_run offset_rwave slow_ramp
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -73,6 +73,12 @@ offset_rwave: netlist
 	@rm -rf $(SWEEPS)/$@ && mkdir -p $(SWEEPS)/$@
 	signoff sim sweeps/offset_rwave.toml rwave --corner tt,slow_cold,fast_hot --at temp=70 \
 	    -j 3 --out $(SWEEPS)/$@/signoff > $(SWEEPS)/$@/sim.log 2>&1; \
+	    status=$$?; cat $(SWEEPS)/$@/sim.log; exit $$status
+
+slow_ramp: netlist
+	@rm -rf $(SWEEPS)/$@ && mkdir -p $(SWEEPS)/$@
+	signoff sim sweeps/slow_ramp.toml slowramp --corner tt,slow_cold,sf_1v62_0c,fs_1v62_70c \
+	    --at ramp=100u,0.1,1 -j 3 --out $(SWEEPS)/$@/signoff > $(SWEEPS)/$@/sim.log 2>&1; \
 	    status=$$?; cat $(SWEEPS)/$@/sim.log; exit $$status
 
 # ============================================================================

@@ -294,3 +294,121 @@ line lets the gates rise over about 10 ms when the hold ends.
      - As C5.
      - Rows hold_pm and hold_cmfb_pm.
      - Met.
+
+5 Change of the plan: gate bias, hold sequence and supply detector
+==================================================================
+
+Three faults of the pseudo-resistor block led to this change (section 6, L6
+and repairs 2 and 4). The replica network loaded each output with about
+25 Mohm, because the output conductances of its sink and lift source reached
+the output through the replica diode. The replica current was the small
+difference of two large, poorly matched currents, and the gate lines were
+stepped from VSS to their use level in about 10 us, so the release left
+channel charge on the summing nodes and pulled on the output common mode. A
+supply dip with EN high did not run the hold again.
+
+As built after the review below, one gate-bias network serves both halves.
+A pfet mirror drives 0.2 uA into GEL, a res_high_po of 0.35 by 2100 um runs
+from GEL down to GREF, and a pfet_01v8_lvt replica with its source and n-well
+on VOCM feeds GREF, which a cascoded nfet sink of 2.5 units pulls down. The
+network draws 24 to 54 nA from VOCM and nothing from the outputs, and it runs
+through the hold as in use. The elements of both halves share one gate line,
+which an nfet joins to GEL in use and another to the ramp node VRAMP during
+the hold. The hold has two timers: the first keeps the gate line at VSS, so
+the elements are fully on, and the second then raises it slowly, so the
+elements turn off while their channel charge still drains to the output; the
+gate line is switched to GEL at the release. A pfet_01v8_hvt pull-up against
+a 1 Mohm res_high_po pull-down makes the node LIVE, which is high above
+about 1.3 to 1.45 V whether the bias runs or not, and EN and LIVE together
+empty the first timer, which empties the second. The port list of
+radsil_pseudores gains vocm.
+
+The changed plan was reviewed against the specification and that plan
+alone, before its design work, with single-device operating points of the
+kit's models. The table gives the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - With the network referred to each output, GREF sits one replica VSG
+       below the output, so the cascoded sink leaves saturation once an
+       output falls below 0.52 to 0.69 V over the corners (0.635 V at
+       slow_cold), and the load on the output rises from 1.6 nS to 51 nS at
+       0.55 V and 110 nS at 0.50 V.
+     - Erodes loop gain and linearity on negative swings.
+     - The network is referred to VOCM and shared by both halves, so it no
+       longer follows the output (the reviewer's proposal).
+     - Row out_load (pseudores bench: the resistance that the block adds on
+       an output from 0.45 V to 1.26 V, at least 1e10 ohm); rows loop_gain
+       and ota_gain.
+     - Fixed and met.
+   * - E2
+     - On the high side GEL follows the output 0.18 to 0.40 V above it, so
+       the lift mirror runs out of room: 22 nS at an output of 1.0 V and
+       274 nS at 1.27 V at fs, 70 C, 1.62 V.
+     - Erodes loop gain on positive swings; the 50 mV rule fails at the
+       fast-hot low-supply crossing.
+     - As E1: GEL is static, 0.58 to 1.10 V.
+     - Row out_load at 1.26 V; row headroom (op bench, with the lift mirror
+       and the sink and its cascode in its list).
+     - Fixed and met.
+   * - E3
+     - The detector's pull-down was a mirror of the bias it watches. At
+       1.0 V the hvt pull-up gives 1.5 to 44 nA and the pull-down about
+       2.2 nA at ss, 0 C with high resistors, a ratio of 1.07.
+     - Blocks the dip rows at slow_cold; undecided at fs.
+     - A 1 Mohm res_high_po pull-down, independent of the bias.
+     - Rows dip_hold, dip_gain and dip_offset at every corner (dip bench,
+       cases 1 to 3), and the dip bench at the fifteen crossings
+       (``make crossings``).
+     - Fixed and met.
+   * - E4
+     - With a bias-mirror pull-down LIVE follows the supply as soon as it
+       returns, so a fast return from 0 V did not empty the timer, and VT
+       kept 0.535 to 0.61 V, near the inverter's trip.
+     - Erodes the 0 V dip rows; no hold after short 0 V dips.
+     - As E3: LIVE stays low until the supply exceeds the trip.
+     - Rows dip_hold, dip_gain, dip_offset, case 2 (0 V for 1 ms) and case 3
+       (0 V for 100 us).
+     - Fixed and met.
+   * - E5
+     - The replica current was 14.5 to 21.5 nA with a sigma of about 4.5 nA
+       from mirror mismatch.
+     - Low (yield).
+     - A sink of 2.5 units, so the replica carries 24 to 54 nA.
+     - Rows rpr_mismatch (30 samples at 70 C) and rpr_high; the pseudores
+       bench prints replica_na.
+     - Fixed and met.
+   * - E6
+     - The nfet joining the gate line to GEL passes levels above about 1.1 V
+       only in subthreshold, so a gate line following the output would lag.
+     - Low.
+     - With E1 the gate line is static, and the switch only has to settle
+       after the release.
+     - Rows rpr_low and rpr_high, measured through the switch.
+     - Fixed.
+   * - E7
+     - Several figures of the changed plan did not match the kit: the lift
+       resistor, the hvt current, the hold (19 to 34 ms estimated, not 15 to
+       22 ms), the ramp rate and the timer source.
+     - Low.
+     - The figures in this document and the README are taken from the
+       benches.
+     - Row hold (pseudores bench) at every corner and at the crossings.
+     - Fixed. The hold lasts 13.6 to 30.0 ms over corners and crossings.
+   * - E8
+     - Undecided: with a trip of 1.24 to 1.36 V, a supply ramp slower than
+       about 20 mV/ms would release the hold below 1.62 V.
+     - Undecided.
+     - The detector's trip is raised to 1.3 to 1.45 V by the 1 Mohm
+       pull-down (E3).
+     - Not run: no bench ramps the supply over more than 10 us.
+     - Open. Listed in signoff/pending as slow_ramp.
