@@ -2,16 +2,16 @@
 Radsil sweeps
 =============
 
-The Radsil channel is recorded here in three conditions that the rows of the
+The Radsil channel is recorded here in four conditions that the rows of the
 specification leave out. These are common-mode rejection under each kind of
-mismatch alone, recovery from a 200 mV electrode step over 20 s, and the output
-baseline under an R-wave-like pulse train at 70 C. Each condition has a make
-target, whose configuration in ``sweeps/`` includes the sign-off configuration
-and adds corners or benches only. Every figure below comes from the transistor
-schematics of all blocks (no block is drawn yet), in one run of the make target
-of its section, and names that run by its date and by the revision that
-``git describe --always --dirty`` gave. Each target keeps its runs, its log and
-its summary in ``build/sweeps/NAME``.
+mismatch alone, recovery from a 200 mV electrode step over 20 s, the output
+baseline under an R-wave-like pulse train at 70 C, and slow supply ramps. Each
+condition has a make target, whose configuration in ``sweeps/`` includes the
+sign-off configuration and adds corners or benches only. Every figure below
+comes from the transistor schematics of all blocks, with their estimated wire
+loads, in one run of the make target of its section on 2026-12-23 at revision
+54cff50, which ``git describe --always --dirty`` gave clean. Each target keeps
+its runs, its log and its summary in ``build/sweeps/NAME``.
 
 1 Common-mode rejection under split mismatch
 ============================================
@@ -41,26 +41,24 @@ tt_small    all 23 coefficients at a hundredth of the kit's values
 1.2 Results
 -----------
 
-The figures come from the run of ``make cmrr_split`` on 2026-12-23 at revision
-3ada485, on the transistor schematics. The table gives the worst (least),
+The figures come from the run of ``make cmrr_split`` at revision 54cff50, on
+the transistor schematics. The table gives the worst (least),
 median and sample standard deviation of cmrr_db over the 30 samples of each
 corner.
 
 =============================  ========  ==========  ===========  =========
 Mismatch                       Corner    Worst (dB)  Median (dB)  Sigma (dB)
 =============================  ========  ==========  ===========  =========
-full                           tt        88.03       99.38        4.55
+full                           tt        90.15       102.04       8.79
 capacitors alone               tt_caps   96.56       111.47       9.38
-transistor thresholds alone    tt_fets   92.12       99.32        7.15
-all restated                   tt_kit    88.03       99.38        4.55
-all at 1/100                   tt_small  108.92      109.65       17.96
+transistor thresholds alone    tt_fets   91.21       102.65       7.44
+all restated                   tt_kit    90.15       102.04       8.79
+all at 1/100                   tt_small  112.83      139.19       14.07
 =============================  ========  ==========  ===========  =========
 
-Transistor threshold mismatch sets the median, and both kinds matter for the
-worst sample. The worst sample of tt, tt_caps and tt_fets is sample 5, whose
-capacitor share (96.56 dB) and transistor share (92.12 dB) together give the
-88.03 dB of the full run. Capacitor mismatch alone is worst at 96.6 dB, close to the 98 dB that
-the design review estimated for it (Radsil design review, section 2, case R5).
+Transistor threshold mismatch sets the median and the worst sample.
+Capacitor mismatch alone is worst at 96.6 dB, close to the 98 dB that the
+design review estimated for it (Radsil design review, section 2, case R5).
 Every corner meets the cmrr row (at least 60 dB) and its stretch (80 dB).
 
 1.3 Checks of the overrides
@@ -72,7 +70,7 @@ unless both of these checks hold:
 - tt_kit equals tt in every sample. The largest difference was 0 dB, so
   writing the coefficients after the models leaves the draws alone.
 - tt_caps and tt_fets differ from tt in every sample. The least differences
-  were 0.51 dB and 0.098 dB, so the zeroed coefficients took effect.
+  were 0.905 dB and 0.0099 dB, so the zeroed coefficients took effect.
 
 A test (``tests/test_cmrr_split.py``) also checks that every corner sets each
 of the 23 coefficients of the kit's global model file to the intended value.
@@ -81,12 +79,12 @@ of the 23 coefficients of the kit's global model file to the intended value.
 ---------------------------
 
 If the common-mode output were linear in the mismatch, every sample of tt_small
-would lie 40 dB above the same sample of tt. Fourteen samples rise by 37.5 to
-57.8 dB, but sixteen rise by only 1.1 to 16.6 dB and end between 108.9 and
-109.7 dB. The bench therefore does not resolve a CMRR above about 109 dB at tt.
-The floor leaves the worst samples alone, but it limits the upper samples of
-tt_caps and tt_fets and so their medians and sigmas. Its cause has not been
-found.
+would lie 40 dB above the same sample of tt. On revision 3ada485, before the
+gate bias of the pseudo-resistors was referred to VOCM, sixteen of thirty
+samples rose by only 1.1 to 16.6 dB and stopped between 108.9 and 109.7 dB. On
+revision 54cff50 the least of tt_small is 112.8 dB and its median 139.2 dB, so
+the floor, whatever its cause, now lies above the figures that matter. Its
+cause was not found.
 
 2 Recovery from overload
 ========================
@@ -133,16 +131,16 @@ gain_before. Its resolution is one window (50 ms).
 -----------------
 
 The figures of sections 2.2 to 2.4 come from the run of ``make overload_run``
-on 2026-12-23 at revision 3ada485, on the transistor schematics. Every run
+at revision 54cff50, on the transistor schematics. Every run
 settled, and the table counts the times from the step.
 
 =========  =====  =================  ============  =================
 Corner     pulse  gain_before (V/V)  settle_s (s)  gain_final (V/V)
 =========  =====  =================  ============  =================
-tt         0      97.65              0.75          97.63
-tt         1      97.65              0.15          97.61
-slow_cold  0      97.48              0.85          97.32
-slow_cold  1      97.48              0.15          97.45
+tt         0      99.35              0.55          99.30
+tt         1      99.35              0.15          99.34
+slow_cold  0      99.35              0.30          99.32
+slow_cold  1      99.35              0.15          99.33
 =========  =====  =================  ============  =================
 
 2.3 Offset after a release
@@ -158,27 +156,26 @@ the pulse with it.
 Corner     pulse  release_s   vin (uV)       vos (mV)    ratio   tau_s    expected at   vos_end_mv
                                                                           20 s (mV)
 =========  =====  ==========  =============  ==========  ======  =======  ============  ==========
-tt         0      0.0180      -476.7         46.13       -96.8   5.20     none          176.4
-tt         1      1.1331      470.3          -45.02      -95.7   5.49     -1.47         -1.59
-slow_cold  0      0.0175      -500.0         48.48       -97.0   12.17    none          222.0
-slow_cold  1      1.1325      500.0          -48.18      -96.4   8.69     -5.53         -5.45
+tt         0      0.0219      459.3          20.48       44.6    18.06    none          1.54
+tt         1      1.1369      -465.6         -19.63      42.2    17.96    -6.89         -6.95
+slow_cold  0      0.0229      487.7          39.71       81.4    41.50    none          41.38
+slow_cold  1      1.1379      -484.9         -38.18      78.7    37.13    -23.02        -23.01
 =========  =====  ==========  =============  ==========  ======  =======  ============  ==========
 
-The ratio is within 2% of the gain of 97.5 to 97.7 V/V, and the offsets after
-the pulse decay to within 0.12 mV of the value that the fit predicts. Without
-the pulse the fit covers only the second between the power-up release and the
-step, and the step then sets the offset at 20 s. The pseudores bench gives RPR
-of 1.45e13 and 2.08e13 ohm at tt and 1.93e13 and 2.89e13 ohm at slow_cold in the
-two directions (``signoff sim signoff/radsil.toml pseudores --corner
-tt,slow_cold`` on the same revision). With CF of 400 fF at tt and 453 fF at
-slow_cold (the kit's model of a 14 um by 14 um unit), RPR times CF is 5.8 to
-8.3 s at tt and 8.7 to 13.1 s at slow_cold. The fitted time constants lie up to
-10% below the range at tt and within it at slow_cold. Note that they are fitted
-to offsets of 45 to 48 mV, while the pseudores bench applies 10 mV.
+The release now samples the input over part of the gate ramp of the hold,
+which lasts 6 to 11 ms, so the sampled offset is 42 to 45 times the input at
+tt and 79 to 81 times at slow_cold, against the gain of 99.3 V/V, and it has
+the sign of the input. After the pulse the offsets decay to within 0.06 mV of
+the value that the fit predicts. The time constants, 18 s at tt and 37 to
+42 s at slow_cold, follow the pseudo-resistance (4.2e13 to 6.0e13 ohm at tt
+and 6.1e13 to 9.1e13 ohm at slow_cold in the two directions, pseudores bench
+on the same revision) times CF. Without the pulse the fit covers only the
+second between the power-up release and the step.
 
-Every offset right after a release, and every offset at 20 s without the pulse,
-is above the specification's offset limit of 20 mV. The offset row itself is
-judged at DC, and these are transients.
+An offset right after a release is above the specification's offset limit of
+20 mV at slow_cold, and at 20 s it is still 23 mV there after the pulse and
+41 mV without it. The offset row itself is judged at DC, and these are
+transients.
 
 The table gives the differential output DC at later times, from the windows of
 the same runs.
@@ -186,17 +183,16 @@ the same runs.
 =========  =====  ========  ========  ========  =========  =========
 Corner     pulse  1.15 s    2 s       5 s       10 s       19.95 s
 =========  =====  ========  ========  ========  =========  =========
-tt         0      772.1     428.7     292.4     230.5      176.4
-tt         1      -45.1     -38.9     -22.3     -9.2       -1.6
-slow_cold  0      1143.1    464.0     327.3     271.7      222.0
-slow_cold  1      -48.2     -43.5     -30.2     -17.0      -5.4
+tt         0      336.5     182.4     66.9      18.1       1.5
+tt         1      -19.6     -18.7     -15.8     -11.9      -7.0
+slow_cold  0      397.1     282.4     170.7     99.7       41.4
+slow_cold  1      -38.2     -37.3     -34.5     -30.2      -23.0
 =========  =====  ========  ========  ========  =========  =========
 
-Without the EN pulse the gain returns within 1% in less than a second, but the
-summing nodes keep the charge of the step, and the output still carries 176 mV
-(tt) and 222 mV (slow_cold) at 20 s. With the pulse, the offset is that of the
-sampled sine, and by the fitted decay it falls below 20 mV about 4.5 s (tt) and
-7.6 s (slow_cold) after the release.
+Without the EN pulse the gain returns within 1% in well under a second, but the
+summing nodes keep the charge of the step, and the output still carries 1.5 mV
+(tt) and 41 mV (slow_cold) at 20 s. With the pulse, the offset is that of the
+sampled sine, which decays with the time constants above.
 
 2.4 Output at 20 s
 ------------------
@@ -206,10 +202,10 @@ The table gives the differential and common-mode output over the last window.
 =========  =====  ====================  ==================
 Corner     pulse  OUTP - OUTN (mV)      common mode (V)
 =========  =====  ====================  ==================
-tt         0      176.4                 0.7028
-tt         1      -1.59                 0.7002
-slow_cold  0      222.0                 0.6903
-slow_cold  1      -5.45                 0.6912
+tt         0      1.54                  0.7007
+tt         1      -6.95                 0.7020
+slow_cold  0      41.38                 0.6901
+slow_cold  1      -23.01                0.6923
 =========  =====  ====================  ==================
 
 3 Baseline under an R-wave train
@@ -240,8 +236,8 @@ because the 0.2 mV train still swings each output by 10 mV.
 3.2 Results
 -----------
 
-The figures come from the run of ``make offset_rwave`` on 2026-12-23 at
-revision 3ada485, on the transistor schematics. The table gives the shift
+The figures come from the run of ``make offset_rwave`` at revision 54cff50,
+on the transistor schematics. The table gives the shift
 against the specification's offset limit of 20 mV (the magnitude of the
 differential output DC offset).
 
@@ -249,9 +245,9 @@ differential output DC offset).
 Corner     Output pulse     Shift (mV)  Linear (mV)  Nonlinear (mV)  Against
            (mV)                                                      20 mV
 =========  ===============  ==========  ===========  ==============  =========
-tt         190.0            -12.52      -6.16        -6.36           met
-slow_cold  191.3            -13.50      -6.52        -6.98           met
-fast_hot   188.0            -11.43      -5.67        -5.76           met
+tt         194.9            -12.25      -6.60        -5.65           met
+slow_cold  195.5            -13.31      -6.82        -6.48           met
+fast_hot   194.0            -11.10      -6.27        -4.83           met
 =========  ===============  ==========  ===========  ==============  =========
 
 The baseline after each pulse, in mV, shows both shares building up with RPR
@@ -262,35 +258,78 @@ train.
 Pulse  tt        tt x10    slow_cold  slow_cold  fast_hot  fast_hot
                                       x10                  x10
 =====  ========  ========  =========  =========  ========  ========
-1      -8.91     -4.00     -8.60      -3.71      -9.04     -4.19
-2      -11.45    -5.41     -11.70     -5.31      -10.87    -5.28
-3      -12.18    -5.90     -12.83     -6.00      -11.25    -5.57
-4      -12.39    -6.07     -13.24     -6.29      -11.34    -5.65
-5      -12.46    -6.13     -13.39     -6.42      -11.37    -5.67
-6      -12.48    -6.15     -13.45     -6.47      -11.39    -5.67
-7      -12.49    -6.16     -13.47     -6.50      -11.40    -5.67
-8      -12.50    -6.16     -13.48     -6.51      -11.41    -5.67
-9      -12.51    -6.16     -13.49     -6.51      -11.42    -5.67
-10     -12.52    -6.16     -13.50     -6.51      -11.43    -5.67
+1      -7.59     -3.75     -7.52      -3.47      -7.65     -4.03
+2      -10.47    -5.37     -10.78     -5.18      -10.02    -5.47
+3      -11.56    -6.07     -12.20     -6.02      -10.75    -5.98
+4      -11.98    -6.37     -12.82     -6.43      -10.98    -6.17
+5      -12.14    -6.50     -13.09     -6.63      -11.05    -6.23
+6      -12.20    -6.56     -13.21     -6.73      -11.07    -6.25
+7      -12.23    -6.58     -13.27     -6.78      -11.09    -6.26
+8      -12.24    -6.59     -13.29     -6.81      -11.09    -6.26
+9      -12.25    -6.60     -13.30     -6.82      -11.09    -6.26
+10     -12.25    -6.60     -13.31     -6.82      -11.10    -6.26
 =====  ========  ========  =========  =========  ========  ========
 
 Every baseline before the train is within 0.3 uV of zero. The shift settles
 within about five pulses and stays under the limit at every corner, and the
-nonlinear share is about half of it. These runs have no mismatch. The shift
-adds to the offset left by a restore under mismatch, which is 11.9 mV worst of
-30 samples at 70 C (Radsil README, section 2, Results), so the two together can exceed
-20 mV. No run here combines them.
+nonlinear share is 44 to 49% of it. These runs have no mismatch. The shift
+adds to the offset left by a restore under mismatch, which is 0.64 mV worst of
+30 samples at 70 C (row restore_offset_mismatch), so the two together stay
+under 14 mV. No run here combines them.
 
-4 Running the sweeps
+4 Slow supply ramps
+===================
+
+4.1 Method
+----------
+
+``make slow_ramp`` runs ``benches/sweeps/slowramp.sp`` at tt, slow_cold and the
+crossings sf at 1.62 V, 0 C and fs at 1.62 V, 70 C (sweeps/crossings.toml), for
+supply ramps from 0 V to the corner's supply over 100 us, 100 ms and 1 s, with
+EN tied to the supply and 200 mV of electrode DC. A 2 mV peak-to-peak sine at
+100 Hz starts 40 ms after the ramp, and gain and output offset are taken over
+the last two periods, 50 to 70 ms after the ramp. The supply detector holds
+both timers empty until the supply passes its trip, so on a slow ramp the hold
+runs, and may end, before the supply is complete.
+
+4.2 Results
+-----------
+
+The figures come from the run of ``make slow_ramp`` at revision 54cff50, on
+the transistor schematics. The release is counted from the end of the ramp.
+
+====================  ========  ============  ==================  =========  ==============
+Corner                Ramp      Release (ms)  Supply at release   Gain (dB)  Offset (mV)
+                                              (V)
+====================  ========  ============  ==================  =========  ==============
+tt                    100 us    21.8          1.80                39.943     0.012
+tt                    100 ms    0.0           1.80                39.943     0.012
+tt                    1 s       -196.6        1.45                39.943     0.010
+slow_cold             100 us    22.7          1.62                39.942     0.006
+slow_cold             100 ms    12.9          1.62                39.942     0.007
+slow_cold             1 s       -79.3         1.49                39.942     0.006
+sf_1v62_0c            100 us    18.7          1.62                39.939     0.010
+sf_1v62_0c            100 ms    9.3           1.62                39.939     0.011
+sf_1v62_0c            1 s       -78.6         1.49                39.939     0.010
+fs_1v62_70c           100 us    21.3          1.62                39.938     0.178
+fs_1v62_70c           100 ms    3.5           1.62                39.938     0.178
+fs_1v62_70c           1 s       -157.7        1.36                39.938     0.168
+====================  ========  ============  ==================  =========  ==============
+
+On a ramp of 1 s the hold ends at 1.36 to 1.49 V, before the supply is
+complete, and gain and offset afterwards are those of a fast ramp.
+
+5 Running the sweeps
 ====================
 
 Each target builds the netlists first and uses at most three cores. The times
-are those of the runs above.
+are those of the runs above, with three other workers sharing the machine.
 
 ================  =================================================  ========
 Target            Runs                                               Time
 ================  =================================================  ========
-cmrr_split        5 corners of 30 samples of the cmrr bench          56 s
-overload_run      4 transients of 20 s                               3.5 min
-offset_rwave      3 corners of two 11 s transients                   14 s
+cmrr_split        5 corners of 30 samples of the cmrr bench          63 s
+overload_run      4 transients of 20 s                               4.1 min
+offset_rwave      3 corners of two 11 s transients                   17 s
+slow_ramp         4 corners of 3 ramps                               110 s
 ================  =================================================  ========
