@@ -6,28 +6,55 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := radsil_ota radsil_cmfb radsil_capfb radsil_pseudores radsil_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := radsil_ota radsil_cmfb radsil_pseudores
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+PICTURES := $(DRAWN:%=doc/layout_%.png)
 CONFIG   := signoff/radsil.toml
 CORNER   ?= tt
 PYTHON   ?= python3
+
+# Magic in batch, from the build folder so that its output stays there
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # xschem needs a writable settings folder, and memory undo to run in parallel
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist typical bench test check signoff clean \
+.PHONY: all netlist layout pictures typical bench test check signoff clean \
         crossings cmrr_split overload_run offset_rwave slow_ramp
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(XSCHEM_HOME)/.xschem build/xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt line"; exit 1; }
+
+# ============================================================================
+# Layout
+# ============================================================================
+
+# Each script draws its cell and writes build/layout/CELL.gds and its .mag
+# files; the Magic log stays beside them.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null \
+	    || { tail -n 30 $*.log; exit 1; }
+	@test -s $@ || { tail -n 30 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+
+# pictures of the drawn blocks for the documents, from the built GDS
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # ============================================================================
 # Simulation
@@ -41,7 +68,7 @@ bench: netlist
 typical: netlist
 	for b in function ac noise supply; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 # once-off runs of the block benches at the crossings of the ranges, outside CI
@@ -89,7 +116,7 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # project tests, then signoff run on every configuration
-check: netlist
+check: netlist layout
 	scripts/check.sh
 
 clean:

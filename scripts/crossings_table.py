@@ -19,8 +19,7 @@ BENCHES = list(NAMES)
 
 # bench figures that no row judges
 PRINTED = [("cmfb", "cmfb_pm_deg", "deg"),
-           ("cmfb", "pm_deg", "deg"),
-           ("ota", "margin_min_mv", "mV")]
+           ("cmfb", "pm_deg", "deg")]
 
 STATUS = {"met on the schematic": "met",
           "missed on the schematic": "missed",
@@ -369,10 +368,10 @@ def render(run, crossings):
         "3 Results", "=========", "",
         "The table gives each row of the sign-off configuration that these benches",
         "carry, with its worst value at the crossing and the status that signoff gave",
-        "it. The CMFB bench's two phase margins and the OTA bench's least headroom",
-        "carry no row and are given as the benches printed them. Rows with mismatch",
-        "samples are left out. Note that function_typical is judged at each crossing,",
-        "because ``--corner`` takes the place of each row's own corners.", "",
+        "it. The CMFB bench's two phase margins carry no row and are given as the",
+        "bench printed them. Rows with mismatch samples are left out. Note that",
+        "function_typical is judged at each crossing, because ``--corner`` takes the",
+        "place of each row's own corners.", "",
         table(["Crossing", "Row", "Figure", "Limit", "Value", "Unit", "Status"], result_lines), "",
         "4 Misses and failures", "=====================", "",
     ]

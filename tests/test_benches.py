@@ -328,11 +328,8 @@ def test_cmfb_both_loops(tmp_path, params):
 
 # The stand-in's gain is GM times RO and RLOAD in parallel, into the bench's
 # 5 pF and 15 fF and the stand-in's CF of 0.4 pF.
-@pytest.mark.parametrize("params, rload, least", [
-    (".param vda=1.3", 1e9, "tail"),
-    (".param rload=1e16 vdb=0.15", 1e16, "mirror"),
-])
-def test_ota_loaded_gain_and_least_margin(tmp_path, params, rload, least):
+@pytest.mark.parametrize("params, rload", [(".param vda=1.3", 1e9), (".param rload=1e16 vdb=0.15", 1e16)])
+def test_ota_loaded_gain(tmp_path, params, rload):
     figures = run_blocks(tmp_path, "ota", "ota.spice", params, kit=True)
     gm, ro, load = 10e-6, 1e9, 5e-12 + 15e-15 + 0.4e-12
     gain = gm / (1 / ro + 1 / rload)
@@ -342,12 +339,4 @@ def test_ota_loaded_gain_and_least_margin(tmp_path, params, rload, least):
         20 * math.log10(gain / abs(1 + 1j * 100 / pole)), abs=0.02)
     assert figures["ugf_hz"] == pytest.approx(gm / (2 * math.pi * load), rel=0.02)
     assert figures["idd_ua"] == pytest.approx(1.8 / 180e3 * 1e6, rel=1e-3)
-    assert figures["fold_v"] == pytest.approx(0.31, abs=1e-6)
-
-    margins = {name: value for name, value in figures.items()
-               if name.startswith("margin_") and name != "margin_min_mv"}
-    assert len(margins) == 23
-    ordered = sorted(margins.values())
-    assert figures["margin_min_mv"] == pytest.approx(ordered[0], abs=1e-6)
-    assert figures[f"margin_{least}_mv"] == pytest.approx(ordered[0], abs=1e-6)
-    assert ordered[1] - ordered[0] > 20
+    assert not any(name.startswith("margin_") for name in figures)

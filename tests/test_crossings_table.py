@@ -54,9 +54,8 @@ def test_known_answer(tmp_path):
     assert line(doc, "ff_hot", "rpr_low", "pseudores.rpr_ohm", "at least 1e+12", "1.5326e+12", "ohm", "met")
     assert line(doc, "ss_cold", "none", "cmfb.cmfb_pm_deg", "none", "76.431", "deg", "no row")
     assert line(doc, "ss_cold", "none", "cmfb.pm_deg", "none", "96.237", "deg", "no row")
-    assert line(doc, "ss_cold", "none", "ota.margin_min_mv", "none", "61.183", "mV", "no row")
     assert line(doc, "ff_hot", "none", "cmfb.cmfb_pm_deg", "none", "73.972", "deg", "no row")
-    assert line(doc, "ff_hot", "none", "ota.margin_min_mv", "none", "95.709", "mV", "no row")
+    assert "margin_min_mv" not in doc
 
     # rows of other benches and rows with samples stay out
     assert "noise" not in doc and "rpr_mismatch" not in doc
@@ -70,7 +69,7 @@ def test_known_answer(tmp_path):
 # ============================================================================
 
 @pytest.mark.parametrize("path", ["run.txt", "ff_hot", "ff_hot/exit_status", "ff_hot/sim.log",
-                                  "ff_hot/table.md", "ff_hot/values.csv", "ff_hot/ota/run.log",
+                                  "ff_hot/table.md", "ff_hot/values.csv", "ff_hot/cmfb/run.log",
                                   "ff_hot/cmfb/run.log"])
 def test_missing_file_fails(tmp_path, path):
     runs = prepare(tmp_path)
@@ -84,7 +83,7 @@ def test_missing_file_fails(tmp_path, path):
 
 @pytest.mark.parametrize("source, path", [("values.csv", "ff_hot/values.csv"),
                                           ("table.md", "ff_hot/table.md"),
-                                          ("run.log", "ff_hot/ota/run.log")])
+                                          ("run.log", "ff_hot/cmfb/run.log")])
 def test_garbled_line_fails(tmp_path, source, path):
     runs = prepare(tmp_path)
     shutil.copy(CASES / "garbled" / source, runs / path)
@@ -139,7 +138,7 @@ def test_run_without_table_recorded_as_not_run(tmp_path):
     for row, figure in (("function", "function.gain_db"), ("ota_gain", "ota.dc_gain_db"),
                         ("rpr_low", "pseudores.rpr_ohm")):
         assert re.search(rf"^ff_hot\s+{row}\s+{re.escape(figure)}\s.*\snot run\s*$", doc, re.M)
-    assert line(doc, "ff_hot", "none", "ota.margin_min_mv", "none", "none", "mV", "not printed")
+    assert line(doc, "ff_hot", "none", "cmfb.cmfb_pm_deg", "none", "none", "deg", "not printed")
     assert "At ff_hot signoff wrote no table (signoff sim exited 2)" in doc
     assert "rpr_mismatch" not in doc
 

@@ -148,8 +148,8 @@ def test_required_group_that_is_not_a_group_fails():
 
 def test_required_groups_are_the_rows_of_the_configuration():
     rows = []
-    for name in ("radsil.toml", "radsil.limits.toml"):
-        config = tomllib.loads((ROOT / "signoff" / name).read_text())
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        config = tomllib.loads(path.read_text())
         rows += [row["figure"] for row in config.get("spec", [])]
     judged = {match.group(1) for figure in rows
               if (match := re.fullmatch(r"noise\.noise_(\w+)_uvrms", figure))}

@@ -107,31 +107,3 @@ C {lab_pin.sym} 1280 -400 0 0 {name=l42 lab=cmc}
 C {lab_pin.sym} 1320 -430 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1320 -400 0 1 {name=l44 lab=vdd}
 T {cmc diode: same unit as the steered top halves} 1260 -475 0 0 0.2 0.2 {}
-T {Estimated wire loads} -300 360 0 0 0.3 0.3 {}
-C {capa.sym} -200 500 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} -200 470 0 1 {name=l45 lab=sense}
-C {lab_pin.sym} -200 530 0 1 {name=l46 lab=vss}
-C {capa.sym} 0 500 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 0 470 0 1 {name=l47 lab=reference}
-C {lab_pin.sym} 0 530 0 1 {name=l48 lab=vss}
-C {capa.sym} 200 500 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 200 470 0 1 {name=l49 lab=tail_a}
-C {lab_pin.sym} 200 530 0 1 {name=l50 lab=vss}
-C {capa.sym} 400 500 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 400 470 0 1 {name=l51 lab=tail_b}
-C {lab_pin.sym} 400 530 0 1 {name=l52 lab=vss}
-C {capa.sym} 600 500 0 0 {name=CW5 m=1 value=20f}
-C {lab_pin.sym} 600 470 0 1 {name=l53 lab=cmc}
-C {lab_pin.sym} 600 530 0 1 {name=l54 lab=vss}
-C {capa.sym} 800 500 0 0 {name=CW6 m=1 value=10f}
-C {lab_pin.sym} 800 470 0 1 {name=l55 lab=ib}
-C {lab_pin.sym} 800 530 0 1 {name=l56 lab=vss}
-C {capa.sym} 1000 500 0 0 {name=CW7 m=1 value=10f}
-C {lab_pin.sym} 1000 470 0 1 {name=l57 lab=outp}
-C {lab_pin.sym} 1000 530 0 1 {name=l58 lab=vss}
-C {capa.sym} 1200 500 0 0 {name=CW8 m=1 value=10f}
-C {lab_pin.sym} 1200 470 0 1 {name=l59 lab=outn}
-C {lab_pin.sym} 1200 530 0 1 {name=l60 lab=vss}
-C {capa.sym} 1400 500 0 0 {name=CW9 m=1 value=10f}
-C {lab_pin.sym} 1400 470 0 1 {name=l61 lab=vocm}
-C {lab_pin.sym} 1400 530 0 1 {name=l62 lab=vss}

@@ -219,58 +219,3 @@ C {lab_pin.sym} 3520 220 0 1 {name=l93 lab=bias_pull_mid}
 C {lab_pin.sym} 3480 250 0 0 {name=l94 lab=bias_sink}
 C {lab_pin.sym} 3520 280 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 3520 250 0 1 {name=l96 lab=vss}
-T {Estimated wire loads} -300 460 0 0 0.3 0.3 {}
-C {capa.sym} -200 600 0 0 {name=CW1 m=1 value=40f}
-C {lab_pin.sym} -200 570 0 1 {name=l97 lab=fold_p}
-C {lab_pin.sym} -200 630 0 1 {name=l98 lab=vss}
-C {capa.sym} 0 600 0 0 {name=CW2 m=1 value=40f}
-C {lab_pin.sym} 0 570 0 1 {name=l99 lab=fold_n}
-C {lab_pin.sym} 0 630 0 1 {name=l100 lab=vss}
-C {capa.sym} 200 600 0 0 {name=CW3 m=1 value=50f}
-C {lab_pin.sym} 200 570 0 1 {name=l101 lab=outp}
-C {lab_pin.sym} 200 630 0 1 {name=l102 lab=vss}
-C {capa.sym} 400 600 0 0 {name=CW4 m=1 value=50f}
-C {lab_pin.sym} 400 570 0 1 {name=l103 lab=outn}
-C {lab_pin.sym} 400 630 0 1 {name=l104 lab=vss}
-C {capa.sym} 600 600 0 0 {name=CW5 m=1 value=30f}
-C {lab_pin.sym} 600 570 0 1 {name=l105 lab=common_source}
-C {lab_pin.sym} 600 630 0 1 {name=l106 lab=vss}
-C {capa.sym} 800 600 0 0 {name=CW6 m=1 value=10f}
-C {lab_pin.sym} 800 570 0 1 {name=l107 lab=inp}
-C {lab_pin.sym} 800 630 0 1 {name=l108 lab=vss}
-C {capa.sym} 1000 600 0 0 {name=CW7 m=1 value=10f}
-C {lab_pin.sym} 1000 570 0 1 {name=l109 lab=inn}
-C {lab_pin.sym} 1000 630 0 1 {name=l110 lab=vss}
-C {capa.sym} 1200 600 0 0 {name=CW8 m=1 value=10f}
-C {lab_pin.sym} 1200 570 0 1 {name=l111 lab=sink_mid_p}
-C {lab_pin.sym} 1200 630 0 1 {name=l112 lab=vss}
-C {capa.sym} 1400 600 0 0 {name=CW9 m=1 value=10f}
-C {lab_pin.sym} 1400 570 0 1 {name=l113 lab=sink_mid_n}
-C {lab_pin.sym} 1400 630 0 1 {name=l114 lab=vss}
-C {capa.sym} -200 800 0 0 {name=CW10 m=1 value=5f}
-C {lab_pin.sym} -200 770 0 1 {name=l115 lab=top_p}
-C {lab_pin.sym} -200 830 0 1 {name=l116 lab=vss}
-C {capa.sym} 0 800 0 0 {name=CW11 m=1 value=5f}
-C {lab_pin.sym} 0 770 0 1 {name=l117 lab=top_n}
-C {lab_pin.sym} 0 830 0 1 {name=l118 lab=vss}
-C {capa.sym} 200 800 0 0 {name=CW12 m=1 value=30f}
-C {lab_pin.sym} 200 770 0 1 {name=l119 lab=bias_sink}
-C {lab_pin.sym} 200 830 0 1 {name=l120 lab=vss}
-C {capa.sym} 400 800 0 0 {name=CW13 m=1 value=10f}
-C {lab_pin.sym} 400 770 0 1 {name=l121 lab=bias_ncasc}
-C {lab_pin.sym} 400 830 0 1 {name=l122 lab=vss}
-C {capa.sym} 600 800 0 0 {name=CW14 m=1 value=10f}
-C {lab_pin.sym} 600 770 0 1 {name=l123 lab=bias_pcasc}
-C {lab_pin.sym} 600 830 0 1 {name=l124 lab=vss}
-C {capa.sym} 800 800 0 0 {name=CW15 m=1 value=20f}
-C {lab_pin.sym} 800 770 0 1 {name=l125 lab=ib}
-C {lab_pin.sym} 800 830 0 1 {name=l126 lab=vss}
-C {capa.sym} 1000 800 0 0 {name=CW16 m=1 value=10f}
-C {lab_pin.sym} 1000 770 0 1 {name=l127 lab=cmc}
-C {lab_pin.sym} 1000 830 0 1 {name=l128 lab=vss}
-C {capa.sym} 1200 800 0 0 {name=CW17 m=1 value=2f}
-C {lab_pin.sym} 1200 770 0 1 {name=l129 lab=bias_sink_mid}
-C {lab_pin.sym} 1200 830 0 1 {name=l130 lab=vss}
-C {capa.sym} 1400 800 0 0 {name=CW18 m=1 value=2f}
-C {lab_pin.sym} 1400 770 0 1 {name=l131 lab=bias_pull_mid}
-C {lab_pin.sym} 1400 830 0 1 {name=l132 lab=vss}

@@ -126,15 +126,6 @@ C {lab_pin.sym} 220 80 0 0 {name=l48 lab=vramp}
 C {lab_pin.sym} 180 50 0 0 {name=l49 lab=rst}
 C {lab_pin.sym} 220 50 0 0 {name=l50 lab=vss}
 T {hold: gates on the ramp} 240 5 0 0 0.2 0.2 {}
-C {capa.sym} 350 -100 0 0 {name=CWG m=1 value=4f}
-C {lab_pin.sym} 350 -130 0 0 {name=l51 lab=gate}
-C {lab_pin.sym} 350 -70 0 0 {name=l52 lab=vss}
-C {capa.sym} 350 50 0 0 {name=CWL m=1 value=2f}
-C {lab_pin.sym} 350 20 0 0 {name=l53 lab=gel}
-C {lab_pin.sym} 350 80 0 0 {name=l54 lab=vss}
-C {capa.sym} 350 200 0 0 {name=CWR m=1 value=3f}
-C {lab_pin.sym} 350 170 0 0 {name=l55 lab=gref}
-C {lab_pin.sym} 350 230 0 0 {name=l56 lab=vss}
 T {half P: sp to outn} 550 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -100 0 0 {name=MEP1 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -448,25 +439,3 @@ C {lab_pin.sym} 1370 920 0 0 {name=l201 lab=rstb}
 C {lab_pin.sym} 1370 980 0 0 {name=l202 lab=vss}
 C {lab_pin.sym} 1330 950 0 0 {name=l203 lab=rst}
 C {lab_pin.sym} 1370 950 0 0 {name=l204 lab=vss}
-C {capa.sym} 1500 830 0 0 {name=CWVT m=1 value=2f}
-C {lab_pin.sym} 1500 800 0 0 {name=l205 lab=vt}
-C {lab_pin.sym} 1500 860 0 0 {name=l206 lab=vss}
-C {capa.sym} 1600 830 0 0 {name=CWVRAMP m=1 value=2f}
-C {lab_pin.sym} 1600 800 0 0 {name=l207 lab=vramp}
-C {lab_pin.sym} 1600 860 0 0 {name=l208 lab=vss}
-C {capa.sym} 1700 830 0 0 {name=CWRST m=1 value=5f}
-C {lab_pin.sym} 1700 800 0 0 {name=l209 lab=rst}
-C {lab_pin.sym} 1700 860 0 0 {name=l210 lab=vss}
-C {capa.sym} 1800 830 0 0 {name=CWRSTB m=1 value=5f}
-C {lab_pin.sym} 1800 800 0 0 {name=l211 lab=rstb}
-C {lab_pin.sym} 1800 860 0 0 {name=l212 lab=vss}
-C {capa.sym} 1500 980 0 0 {name=CWIB m=1 value=10f}
-C {lab_pin.sym} 1500 950 0 0 {name=l213 lab=ib}
-C {lab_pin.sym} 1500 1010 0 0 {name=l214 lab=vss}
-C {capa.sym} 1600 980 0 0 {name=CWNBIAS m=1 value=5f}
-C {lab_pin.sym} 1600 950 0 0 {name=l215 lab=nbias}
-C {lab_pin.sym} 1600 1010 0 0 {name=l216 lab=vss}
-C {capa.sym} 1700 980 0 0 {name=CWLIVE m=1 value=3f}
-C {lab_pin.sym} 1700 950 0 0 {name=l217 lab=live}
-C {lab_pin.sym} 1700 1010 0 0 {name=l218 lab=vss}
-T {wire loads} 1500 750 0 0 0.3 0.3 {}

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* ota.sp  OTA with its CMFB, open-loop gain and headroom
+* ota.sp  OTA with its CMFB and loads, open-loop gain
 * ----------------------------------------------------------------------------
 .option gmin=1e-18 num_threads=1
 
@@ -62,41 +62,19 @@ cwen   en       0        5f
 
 .control
 set num_threads=1
-save outp outn cmc xdut.fold_p vidd#branch
+save outp outn cmc vidd#branch
 
 * ============================================================================
 * Operating point
 * ============================================================================
 
+* Devices are read nowhere here, so the bench runs on the extracted OTA too;
+* the headroom of every current source is the op bench's.
 op
 let idd_ua = i(vidd) * 1e6
 let out_cm_v = (v(outp) + v(outn)) / 2
 let cmc_v = v(cmc)
-let fold_v = v(xdut.fold_p)
-print idd_ua out_cm_v cmc_v fold_v
-
-* VDS - VDSAT of every device that must stay saturated. For a series sink
-* the upper device is taken, because its drain sees the pinch-off of the stack.
-foreach name tail inp inn pcascp pcascn topp topn cmcp cmcn feedsink feedncasc
-  let margin_{$name}_mv = (@m.xdut.xm{$name}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xm{$name}.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3
-end
-foreach name sinkp1 sinkn1 ncascp ncascn pull1
-  let margin_{$name}_mv = (@m.xdut.xm{$name}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm{$name}.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-end
-foreach name taila tailb sensep refa sensen refb
-  let margin_{$name}_mv = (@m.xcmfb.xm{$name}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcmfb.xm{$name}.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3
-end
-let margin_mirror_mv = (@m.xcmfb.xmmirror.msky130_fd_pr__nfet_01v8[vds] - @m.xcmfb.xmmirror.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-
-let margin_min_mv = 1e6
-foreach name tail inp inn pcascp pcascn topp topn cmcp cmcn feedsink feedncasc sinkp1 sinkn1 ncascp ncascn pull1 taila tailb sensep refa sensen refb mirror
-  print margin_{$name}_mv
-  let margin_this = margin_{$name}_mv
-  if margin_this < margin_min_mv
-    let margin_min_mv = margin_this
-  end
-end
-print margin_min_mv
+print idd_ua out_cm_v cmc_v
 
 * ============================================================================
 * Open-loop differential gain
