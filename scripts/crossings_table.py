@@ -121,9 +121,12 @@ def read_table(path, corner):
             raise CrossingsError(f"{path}: line {line!r} not understood")
         entry = dict(zip(["label", "limit", "worst", "unit", "where", "least", "greatest"], row))
         entry["status"] = STATUS[row[7].removesuffix(" (stretch)")]
+        entry["case"] = ""
         if entry["status"] != "not measured":
-            if entry["where"] != corner:
+            where, _, case = entry["where"].partition(" ")
+            if where != corner:
                 raise CrossingsError(f"{path}: a row at {entry['where']!r}, not at {corner}")
+            entry["case"] = case
             for key in ("worst", "least", "greatest"):
                 number(entry[key], path)
         entries.append(entry)
@@ -136,7 +139,7 @@ def read_values(path, corner):
         raise CrossingsError(f"{path}: no header {','.join(CSV_HEADER)}")
     values = []
     for line in lines[1:]:
-        if len(line) != len(CSV_HEADER) or line[1] != corner:
+        if len(line) != len(CSV_HEADER) or line[1].partition(" ")[0] != corner:
             raise CrossingsError(f"{path}: line {','.join(line)!r} not understood")
         values.append((line[0], number(line[2], path)))
     return values
@@ -338,8 +341,11 @@ def render(run, crossings):
     for crossing in crossings:
         name = crossing["corner"]["name"]
         for entry in crossing["entries"]:
+            worst = entry["worst"] or "none"
+            if entry.get("case"):
+                worst += f" at {entry['case']}"
             result_lines.append([name, entry["row"], entry["figure"], entry["limit"],
-                                 entry["worst"] or "none", entry["unit"], entry["status"]])
+                                 worst, entry["unit"], entry["status"]])
         for printed in crossing["printed"]:
             result_lines.append([name, "none", printed["figure"], "none",
                                  figure_text(printed["value"]) or "none", printed["unit"], printed["status"]])
@@ -368,10 +374,11 @@ def render(run, crossings):
         "3 Results", "=========", "",
         "The table gives each row of the sign-off configuration that these benches",
         "carry, with its worst value at the crossing and the status that signoff gave",
-        "it. The CMFB bench's two phase margins carry no row and are given as the",
-        "bench printed them. Rows with mismatch samples are left out. Note that",
-        "function_typical is judged at each crossing, because ``--corner`` takes the",
-        "place of each row's own corners.", "",
+        "it, with the case of its worst value where the row has cases of its own",
+        "(a temperature or a supply dip). The CMFB bench's two phase margins carry no",
+        "row and are given as the bench printed them. Rows with mismatch samples are",
+        "left out. Note that function_typical is judged at each crossing, because",
+        "``--corner`` takes the place of each row's own corners.", "",
         table(["Crossing", "Row", "Figure", "Limit", "Value", "Unit", "Status"], result_lines), "",
         "4 Misses and failures", "=====================", "",
     ]

@@ -151,3 +151,16 @@ def test_command_with_an_unknown_bench_fails(tmp_path):
     assert result.returncode == 1
     assert "names no known bench" in result.stderr
     assert doc is None
+
+
+def test_row_with_cases_shows_its_worst_case(tmp_path):
+    runs = prepare(tmp_path)
+    table = runs / "ff_hot" / "table.md"
+    values = runs / "ff_hot" / "values.csv"
+    table.write_text(table.read_text().replace("| ff_hot |", "| ff_hot temp=0 |", 1))
+    lines = values.read_text().splitlines()
+    lines[1] = lines[1].replace("ff_hot,", "ff_hot temp=0,", 1)
+    values.write_text("\n".join(lines) + "\n")
+    result, doc = run(tmp_path, runs)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^ff_hot\s+\S+\s+\S+\s+.*\s\S+ at temp=0\s", doc, re.M)
