@@ -63,7 +63,8 @@ own, and the 4 um nfet of the sink gives 34 nS of it (AC current and operating
 point of a copy of the bench outside the project, tt). The channel benches
 always carried this load, so their figures do not move. The differential loop
 gain at 100 Hz is 32.7 dB and the common-mode loop gain at 1 Hz is 50.1 dB
-(cmfb bench, tt). Not fixed. Row ota_gain is listed in pending.
+(cmfb bench, tt). Fixed by the gate bias of 3.10: the loaded gain is 87.3 to
+87.9 dB (ota bench, the three corners).
 
 2 Bias
 ======
@@ -144,9 +145,68 @@ is drawn from the outputs (restore bench, tt).
 ----------------------------------------------------
 When the gates rose in microseconds, the channel charge of the elements was left
 on the summing nodes, and its mismatch gave up to 24.4 mV of output offset
-(restore bench, 30 samples at 70 C, in a whole ``signoff run``). A 4 pF capacitor on each gate line now lets the gates rise over
-about 10 ms, while the elements still conduct, so most of the charge drains to the
-output. The worst of 30 samples is 11.9 mV in the last ``signoff run``.
+(restore bench, 30 samples at 70 C, in a whole ``signoff run``). A 4 pF capacitor
+on each gate line was meant to let the gates rise over about 10 ms and brought the
+worst of 30 samples to 11.9 mV. The lift current charged it in about 10 us, so it
+did not slow the gates as meant (3.11), and it is removed.
+
+3.10 The replica network loaded each output with 25 Mohm
+--------------------------------------------------------
+The replica followed its output, and its nfet sink (1/4 um, 0.4 uA) had a drain
+conductance of 34 nS on a node that moves with the output, so the channel's loop
+gain at 100 Hz was 32.7 dB where the OTA predicts 45.8 dB (stb bench, tt). A
+cascode on the sink brought the load to 1 to 2 nS, but the review of the change
+showed that an output swing of 0.1 to 0.2 V then took the sink or the lift
+source out of saturation (design review, E1 and E2). The gate bias is now one
+network referred to VOCM, which no output loads: the block adds at least
+1e14 ohm on an output from 0.45 V to 1.26 V (pseudores bench, out_load_ohm), and
+the loop gain is 44.3 to 44.9 dB (stb bench, the three corners).
+
+3.11 The gate lines rose in 10 us, not 10 ms
+--------------------------------------------
+At the release the 4 pF gate capacitors were charged by the 0.4 uA lift current,
+so the gate lines rose from VSS to their use level in about 10 us. The channel
+charge of the elements was left on the summing nodes, and the replica pulled the
+charging current from the outputs, a common-mode dip of 36 mV (startup bench run
+to 40 ms, tt). The hold now has two timers: the first keeps the gate line at VSS,
+the second raises it over 6 to 11 ms, and only then is the line switched to the
+gate bias. The offset after a restore is at most 0.64 mV over 30 samples at
+70 C, and the output common mode stays within 11.7 mV of VOCM from the release
+on (restore and startup benches, the last ``signoff run``).
+
+3.12 One ramp from the start left the summing nodes low
+-------------------------------------------------------
+A first cut let the gate line follow the one timer from the start of the hold.
+After a supply ramp the summing nodes start at 0 V and charge through the
+elements, which turned off before they had charged: 0.22 V at slow_cold and
+0.6 V at tt at the release (a startup deck run to 40 ms outside the project).
+The second timer keeps the gate line at VSS through the whole of the first, and
+the summing nodes reach 0.68 to 0.71 V.
+
+3.13 The gate line overshot to 1.7 V at the release
+---------------------------------------------------
+With the lift source switched off during the hold, its drain rose to VDD and
+dumped its charge on the gate line when it was switched back, and the replica
+node, left floating, jumped 0.3 V, which moved the output common mode by 15 to
+21 mV (same deck, tt). The gate-bias network now runs through the hold as in
+use, and only the gate line is switched.
+
+3.14 The sink 48 mV over saturation at fast_hot, 0 C
+----------------------------------------------------
+With a 40/1 um cascode the sink's own drain sat 48 mV above its saturation
+voltage (op bench, fast_hot at 0 C). A 100/1 um cascode raises it to 65 mV or
+more. At the sf crossing the replica then left the cascode only 12 mV (make
+crossings), and a wider replica (12 x 10/2 um) with a 3-unit lift over
+1.25 Mohm restored at least 64 mV everywhere (op bench at the corners and at the
+sf, fs and ff crossings).
+
+3.15 A supply detector pulled down by the bias it watches
+---------------------------------------------------------
+The first supply detector set an hvt pull-up against a mirror of the bias
+current. Both fade at 1.0 V, and at ss, 0 C with high resistors their ratio was
+1.07, while a fast return from 0 V read as good before the bias had started
+(design review, E3 and E4). A 1 Mohm res_high_po now pulls the detector down,
+independent of the bias; the dip rows hold at every corner and crossing.
 
 4 Channel and benches
 =====================
@@ -179,3 +239,16 @@ noise bench sweeps linearly from 1 Hz to 500 Hz in 1 Hz steps.
 --------------------------
 In ngspice's control language ``>`` in a ``let`` is an output redirection and a
 word in ``if`` is a vector name. The benches use ``gt``, ``le`` and numbers.
+
+4.6 A re-arm measured from the end of the dip
+---------------------------------------------
+The dip bench first looked for the restore line rising after the dip ended, but
+the detector empties the timers and raises it during the dip itself, so the
+measure found nothing (dip bench, tt). It now looks from the start of the dip.
+
+4.7 Control-language vectors belong to one plot
+-----------------------------------------------
+A vector made by ``let`` belongs to the plot that was current, and each new
+operating point makes a new plot, so a value kept across several ``op`` runs was
+lost (pseudores bench). The bench keeps each plot's name and reads
+``{$plot}.vector``.
