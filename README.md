@@ -83,7 +83,10 @@ common mode.
 
 Each leaf is one xschem schematic, netlisted by `make` into `build/xschem/`.
 The channel `netlist/radsil.spice` is hand-written SPICE above them and holds
-the estimated wire loads between blocks.
+the estimated wire loads between blocks. The OTA, the CMFB and the
+pseudo-resistors are also drawn, each by one Magic script in `layout/`, which
+`make layout` runs into `build/layout/`; their schematics carry no wire loads,
+which the extraction of the drawn cells supplies.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -91,7 +94,7 @@ the estimated wire loads between blocks.
 | radsil_ota | folded-cascode OTA with its own cascode bias | inp inn outp outn cmc ib vdd vss |
 | radsil_cmfb | DDA sensing OUTP and OUTN against VOCM | outp outn vocm cmc ib vdd vss |
 | radsil_capfb | CIN and CF of both halves | elp eln sp sn outp outn |
-| radsil_pseudores | pseudo-resistors, their replicas, restore and hold timer | sp sn outp outn ib en vdd vss |
+| radsil_pseudores | pseudo-resistors, their gate bias, restore, hold timers, supply detector | sp sn outp outn vocm ib en vdd vss |
 | radsil_bias | PTAT core, start-up, EN inverter, current outputs | en ib_ota ib_cmfb ib_pr vdd vss |
 
 The bias block sinks 1.0 uA (ib_ota), 1.0 uA (ib_cmfb) and 0.1 uA (ib_pr) at
@@ -111,23 +114,41 @@ was the noise minimum of a sweep of W at 15 uA.
 
 **Pseudo-resistors.** Each element is four pfet_01v8_lvt of 0.42/20 um in one
 n-well tied to the output of its half, so the one diffusion on the summing node
-is at zero DC bias to its well. A diode-connected replica of the same flavour
-on the same output carries 25 nA, and a pfet mirror lifts the element gates
-above it by 0.4 uA times a 0.78 Mohm res_high_po. The lift is PTAT and
-independent of threshold, so RPR stays between 1.8e12 and 2.9e13 ohm over the
-corners.
+is at zero DC bias to its well. One gate-bias network serves both halves: a
+diode-connected replica of the same flavour, with its source and well on VOCM,
+carries 20 to 50 nA, and a pfet mirror lifts the gate line above it by 0.3 uA
+times a 1.25 Mohm res_high_po. The lift is PTAT and independent of threshold,
+so RPR follows process and temperature. Because the network hangs on VOCM and
+not on the outputs, it loads neither output (more than 1e14 ohm from 0.45 V to
+1.26 V) and draws its replica current from VOCM. The gate line is common to
+both halves, so noise on it is common mode.
 
-**Restore and hold.** With EN low the element gates are pulled to VSS, which
-turns the elements fully on (11 to 40 Mohm). Because EN low also stops the bias
-and the OTA, the restore is held on after EN rises, and after a supply ramp,
-until a timer of 8 pF charged by a PTAT current from ib_pr expires (13.6 to 18.0 ms over the corners).
-During the hold the replica is disconnected from the outputs, the OTA runs at
-unity DC feedback and the summing nodes settle at the output level. A 4 pF
-capacitor on each gate line lets the gates rise over milliseconds, so little
-channel charge is left on the summing nodes when the elements turn off. The
-timer gates and the EN inverter of the bias block are the channel's only logic.
-It has no clock, so the logic bench, reset test and digital flow of the sign-off
-do not apply.
+**Restore and hold.** With EN low the gate line is at VSS, which turns the
+elements fully on (11 to 40 Mohm). Because EN low also stops the bias and the
+OTA, the restore is held on after EN rises, and after a supply ramp, by two
+timers that PTAT currents from ib_pr charge. The first (8 pF) keeps the gate
+line at VSS while the OTA, at unity DC feedback, brings the summing nodes to
+the output level. The second (4 pF) then raises the gate line slowly, so the
+elements turn off while their channel charge still drains to the outputs, and
+at its end the gate line is switched to the gate bias. The whole hold lasts
+13.6 to 30 ms over the corners and crossings. The timers, their inverters and
+the EN inverter of the bias block are the channel's only logic. It has no
+clock, so the logic bench, reset test and digital flow of the sign-off do not
+apply.
+
+**Supply dips.** A pfet_01v8_hvt pull-up against a 1 Mohm res_high_po makes a
+supply detector that reads low below about 1.3 to 1.45 V, whether the bias runs
+or not. EN and the detector together empty the timers, so a dip of the supply
+with EN tied high, to 1.0 V for 100 us or to 0 V, runs the whole hold again, as
+EN does, and a slow supply ramp (1 s) ends its hold at 1.36 to 1.49 V with no
+offset left after it.
+
+**A restore with a signal running.** The release of the hold samples the input
+at that instant, as any AC-coupled amplifier does: the output starts with an
+offset of the gain times the instantaneous input (45 to 48 mV with a 1 mVpp
+100 Hz signal), which then decays with RPR times CF, seconds at typical. Where
+a clean baseline matters, EN should be pulsed while the electrodes carry no
+signal; `make overload_run` shows the case.
 
 ## 5 Building and testing
 
