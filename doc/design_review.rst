@@ -412,3 +412,132 @@ kit's models. The table gives the review's findings.
        pull-down (E3).
      - Not run: no bench ramps the supply over more than 10 us.
      - Open. Listed in signoff/pending as slow_ramp.
+
+6 Review of the step that closes the corners and draws the core
+===============================================================
+
+A review of this step read the specification, the plan with its layout
+section, the landed netlists, benches and configuration, and the work of the
+step; it simulated nothing. Its cases L1 to L6 are below, followed by six
+repairs of the landed design and benches found by reading their figures
+against each other (M1 to M6). Each was accepted; no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - Extraction renumbers devices, so the op bench and the OTA bench, which
+       read devices by name, void their runs once the core is extracted, and
+       the noise grouping script prints 0 for the sinks and passes falsely.
+     - Blocks rows; one row passes falsely.
+     - Rows headroom and noise_sinks move to signoff/radsil_devices.toml, on
+       schematics only; the OTA bench reads no device; the grouping script
+       fails when the sinks group gets no device.
+     - Rows headroom and noise_sinks in that configuration; a test of the
+       grouping script with an empty sinks group
+       (tests/test_noise_groups.py).
+     - Fixed.
+   * - L2
+     - The planted circuit fault shortened the lift resistor in the
+       pseudo-resistor schematic, which the extracted layout replaces, so it
+       would no longer be caught.
+     - Blocks the fault count.
+     - The circuit fault now gives the ib_pr output of the bias, which stays
+       schematic, the mult of its neighbours (10 instead of 1).
+     - The [[fault]] entry of signoff/radsil.toml, caught by row rpr_high.
+     - Fixed and caught.
+   * - L3
+     - Rows of long fingers in one tap ring leave inner diffusion 17 to 21 um
+       from a tap (LU.2, LU.3), and dummies that abut a row ending on a drain
+       form an extra device.
+     - Blocks DRC of the OTA.
+     - Tap strips between rows; fingers in source-drain-source units.
+     - DRC and LVS of radsil_ota in signoff/radsil_core.toml.
+     - Drawing in progress.
+   * - L4
+     - A configuration listing only the three drawn cells voids the benches
+       that instantiate the bias and the capacitor network, and the CMFB
+       bench used ideal elements in their place.
+     - Blocks rows of the drawn-block configuration.
+     - signoff/radsil_core.toml also lists radsil_bias and radsil_capfb as
+       schematic-only cells; the OTA and CMFB benches instantiate the real
+       bias, capacitor network and pseudo-resistors.
+     - The rows of signoff/radsil_core.toml.
+     - Fixed in the benches; the configuration runs once the blocks are
+       drawn.
+   * - L5
+     - A row's ``at`` moves only supply, temperature and parameters, so process
+       and passive crossings cannot be rows of the main configuration.
+     - Blocks the route for keeping a crossing.
+     - Supply and temperature crossings of ss and ff become rows with ``at``;
+       the others go into a separate configuration, or are listed.
+     - ``make crossings`` (Radsil at the crossings of the ranges). No crossing
+       missed a row after the changes of section 5, so no crossing had to be
+       kept as a row.
+     - Met.
+   * - L6
+     - The channel's loop gain at 100 Hz was 32.7 dB, 13 dB under what the OTA
+       and the feedback factor predict, because the replica network loaded
+       each output with about 25 Mohm.
+     - Erodes the gain and the OTA's loaded gain.
+     - Section 5: the gate bias hangs on VOCM and loads no output.
+     - Row loop_gain (stb bench, at least 40 dB); row out_load; row ota_gain
+       on the loaded OTA bench.
+     - Fixed and met.
+   * - M1
+     - The supply bench averaged from 2.5 to 3 ms, inside the hold, not after
+       it as its comment said.
+     - Wrong figure for the supply row.
+     - The bench averages from 45 to 50 ms and prints how long before its
+       window the hold ended.
+     - Row supply_window (at least 1 ms); test_supply in
+       tests/test_benches.py.
+     - Fixed and met.
+   * - M2
+     - The startup figure stopped at 2 ms. The release of the hold moved the
+       output common mode by about 36 mV at tt.
+     - Erodes the start-up row's meaning.
+     - The startup bench runs to 45 ms, includes the release in its settling,
+       and prints the common-mode error from the release on; the release of
+       section 5 moves nothing.
+     - Rows startup and release_cm (at most 20 mV); startup tests on a
+       stand-in with a known release bump.
+     - Fixed and met.
+   * - M3
+     - A release with a signal running samples the input, so the output
+       starts with the gain times the instantaneous input as offset.
+     - Behaviour to state.
+     - Stated in the README's design notes.
+     - ``make overload_run`` (Radsil sweeps, section 3).
+     - Shown.
+   * - M4
+     - The offset after a restore reached 11.9 mV under mismatch while the
+       static offset was 0.37 mV. It came from the nfet and standard pfet
+       mismatch of the replica network and the lift, which moved the halves'
+       gate lines up to 60 mV apart, stepped in 10 us at the release (runs
+       with one kind of threshold mismatch zeroed at a time: 11.9, 5.6 and
+       8.6 mV worst with all, without nfet and without pfet_01v8 mismatch).
+     - Erodes restore_offset_mismatch.
+     - Section 5: one shared gate line, raised slowly before the release.
+     - Row restore_offset_mismatch (30 samples at 70 C).
+     - Fixed and met.
+   * - M5
+     - The CMFB block bench used ideal capacitors and resistors, and the OTA
+       bench ideal bias sources.
+     - Against the rule that resistors and capacitors are the kit's.
+     - Both benches instantiate the real neighbours.
+     - Rows ota_gain and, in the drawn-block configuration, cmfb_pm.
+     - Fixed and met.
+   * - M6
+     - As L6, seen from the loop gain against the OTA bench.
+     - As L6.
+     - As L6.
+     - As L6.
+     - As L6.
