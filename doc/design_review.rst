@@ -521,9 +521,12 @@ against each other (M1 to M6). Each was accepted; no limit was eased.
      - The offset after a restore reached 11.9 mV under mismatch while the
        static offset was 0.37 mV. It came from the nfet and standard pfet
        mismatch of the replica network and the lift, which moved the halves'
-       gate lines up to 60 mV apart, stepped in 10 us at the release (runs
-       with one kind of threshold mismatch zeroed at a time: 11.9, 5.6 and
-       8.6 mV worst with all, without nfet and without pfet_01v8 mismatch).
+       gate lines up to 60 mV apart, stepped in 10 us at the release. The
+       restore bench at tt and 70 C over 30 samples on revision 706e58a,
+       with one kind's threshold mismatch zeroed by a parameter after the
+       models as make cmrr_split does, gave 11.9 mV worst with all, 5.6 mV
+       without the nfet_01v8 and 8.6 mV without the pfet_01v8 mismatch, and
+       13.4 mV without the lvt pfet's.
      - Erodes restore_offset_mismatch.
      - Section 5: one shared gate line, raised slowly before the release.
      - Row restore_offset_mismatch (30 samples at 70 C).
