@@ -205,9 +205,9 @@ line lets the gates rise over about 10 ms when the hold ends.
        threshold, so no hold follows.
      - Restore and start-up after supply events.
      - Not fixed. Emptying the timer while the core is off would cover it.
-     - A startup bench case with a dip of VDD and EN held high.
-     - Open. Not built; listed in pending. After such a dip an EN-low pulse
-       restores the channel.
+     - Rows dip_hold, dip_gain and dip_offset (dip bench, three dips with EN
+       tied high) at every corner.
+     - Fixed by the supply detector of section 5; met.
    * - C5
      - The loop during the hold (OTA at unity feedback through the restore into
        50 pF) was never checked for stability.
@@ -278,7 +278,7 @@ line lets the gates rise over about 10 ms when the hold ends.
      - As C4.
      - As C4.
      - As C4.
-     - Open; listed in pending.
+     - As C4.
    * - D5
      - With junction areas RPR at fast_hot is about 1.1e12 ohm, and with 11 %
        sigma of ln R its 3-sigma value falls below 1e12 ohm.
@@ -410,8 +410,10 @@ kit's models. The table gives the review's findings.
      - Undecided.
      - The detector's trip is raised to 1.3 to 1.45 V by the 1 Mohm
        pull-down (E3).
-     - Not run: no bench ramps the supply over more than 10 us.
-     - Open. Listed in signoff/pending as slow_ramp.
+     - ``make slow_ramp`` (Radsil sweeps, section 4): ramps of 100 us, 100 ms
+       and 1 s at tt, slow_cold and the sf and fs crossings at 1.62 V.
+     - Held. On a 1 s ramp the hold ends at 1.36 to 1.49 V, and gain and
+       offset afterwards are those of a fast ramp (offset at most 0.18 mV).
 
 6 Review of the step that closes the corners and draws the core
 ===============================================================
