@@ -29,12 +29,14 @@ def render(gds, png, width):
     view.load_layout(str(gds))
     view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
+    # the picture takes the shape of the cell, with a thin margin
+    box = view.cellview(0).layout().top_cell().dbbox()
     if box.width() <= 0 or box.height() <= 0:
         raise SystemExit(f"layout_png: {gds} has nothing drawn")
+    box = box.enlarged(0.02 * box.width(), 0.02 * box.height())
     height = max(1, round(width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(str(png), width, height)
 
 
