@@ -11,7 +11,8 @@ out=build/crossings
 spec="build/signoff/crossings.sim.$(IFS=+; echo "${benches[*]}")"
 command="signoff sim $config ${benches[*]} --corner NAME --samples 0 -j 3"
 
-corners=$(sed -n 's/^name *= *"\([^"]*\)" *$/\1/p' "$config")
+corners=$(python3 -c 'import sys, tomllib
+print(" ".join(corner["name"] for corner in tomllib.load(open(sys.argv[1], "rb")).get("corner", [])))' "$config")
 if [ -z "$corners" ]; then
     echo "crossings: $config names no corner"
     exit 1
