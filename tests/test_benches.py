@@ -38,9 +38,8 @@ def simulate(deck):
 
 def prepare(tmp_path, bench, standin, params):
     """Copy a bench beside a stand-in channel, with overrides after its .param lines."""
-    (tmp_path / "benches").mkdir()
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
     (tmp_path / "netlist").mkdir()
-    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
     (tmp_path / "netlist" / "radsil.spice").write_text(standin)
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     body = body.replace("\n.end\n", f"\n{params}\n.end\n")

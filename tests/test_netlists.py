@@ -62,9 +62,19 @@ def test_the_channel_lists_every_block():
         assert re.search(rf"^x\w+ .* {cell}\s*$", text, re.M), cell
 
 
+def with_includes(deck):
+    """The deck's text with the project files that it includes read in."""
+    text = deck.read_text()
+    for name in re.findall(r"^\.include\s+(\S+)", text, re.M):
+        path = deck.parent / name
+        if path.is_file() and path.suffix == ".spice" and ROOT / "benches" in path.resolve().parents:
+            text += "\n" + path.read_text()
+    return text
+
+
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
 def test_decks_set_gmin_and_one_thread(deck):
-    text = deck.read_text()
+    text = with_includes(deck)
     gmin = re.search(r"^\.option.*\bgmin=(\S+)", text, re.M)
     assert gmin and float(gmin.group(1)) <= 1e-18
     assert re.search(r"^\.option.*\bnum_threads=1\b", text, re.M)
