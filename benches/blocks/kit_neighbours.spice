@@ -11,7 +11,7 @@
 * 1 uA from a 0.45 V lvt diode, 0.1 uA from a 0.7 V pfet diode
 xrota  ib_ota   vss vss sky130_fd_pr__res_high_po W=0.35 L=1350  mult=1 m=1
 xrcmfb ib_cmfb  vss vss sky130_fd_pr__res_high_po W=0.35 L=1350  mult=1 m=1
-xrpr   ib_pr    vss vss sky130_fd_pr__res_high_po W=0.35 L=6000 mult=1 m=1
+xrpr   ib_pr    vss vss sky130_fd_pr__res_high_po W=0.35 L=8000 mult=1 m=1
 .ends kit_bias
 
 .subckt kit_feedback elp eln sp sn outp outn
