@@ -44,10 +44,13 @@ build/xschem/%.spice: xschem/%.sch
 
 # Each script draws its cell and writes build/layout/CELL.gds and its .mag
 # files; the Magic log stays beside them.
+# Magic exits 0 after a script error, so its log is read for errors too.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null \
 	    || { tail -n 30 $*.log; exit 1; }
+	@! grep -n "^Error" build/layout/$*.log || { echo "magic stopped on an error in $<"; rm -f $@; exit 1; }
 	@test -s $@ || { tail -n 30 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
 # pictures of the drawn blocks for the documents, from the built GDS
