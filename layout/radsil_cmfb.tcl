@@ -161,7 +161,7 @@ set paira [device paira pfet_01v8_lvt -$pair_x $npair 2.5 5 10]
 set pairb [device pairb pfet_01v8_lvt $pair_x $npair 2.5 5 10]
 set tails [device tails pfet_01v8_lvt 0 $ntail 3.5 10 10]
 set diode [device diode pfet_01v8_lvt 0 $ndiode 3.5 10 6]
-set diodecmc [device diodecmc pfet_01v8_lvt $cmc_x $ndiode 3.5 5 4]
+set diodecmc [device diodecmc pfet_01v8_lvt $cmc_x $ndiode 3.125 5 4]
 
 # ============================================================================
 # Wells and taps

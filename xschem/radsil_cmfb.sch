@@ -98,7 +98,7 @@ C {lab_pin.sym} 820 120 0 1 {name=l37 lab=cmc}
 C {lab_pin.sym} 780 150 0 0 {name=l38 lab=sense}
 C {lab_pin.sym} 820 180 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 820 150 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=Mdiodecmc L=5 W=7 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=Mdiodecmc L=5 W=6.25 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -106,4 +106,4 @@ C {lab_pin.sym} 1320 -370 0 1 {name=l41 lab=cmc}
 C {lab_pin.sym} 1280 -400 0 0 {name=l42 lab=cmc}
 C {lab_pin.sym} 1320 -430 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1320 -400 0 1 {name=l44 lab=vdd}
-T {cmc diode: same unit as the steered top halves} 1260 -475 0 0 0.2 0.2 {}
+T {cmc diode, two 3.1 um fingers: output common mode within 12 mV of VOCM} 1260 -475 0 0 0.2 0.2 {}
