@@ -9,7 +9,9 @@ config=sweeps/crossings.toml
 benches=(ota cmfb bias pseudores function op dip)
 out=build/crossings
 spec="build/signoff/crossings.sim.$(IFS=+; echo "${benches[*]}")"
-command="signoff sim $config ${benches[*]} --corner NAME --samples 0 -j 3"
+# on the schematics of every block: the crossings close the corners before
+# the layout, and the op bench reads its devices by their schematic names
+command="signoff sim $config ${benches[*]} --corner NAME --samples 0 --schematic -j 3"
 
 corners=$(python3 -c 'import sys, tomllib
 print(" ".join(corner["name"] for corner in tomllib.load(open(sys.argv[1], "rb")).get("corner", [])))' "$config")
@@ -39,7 +41,7 @@ for corner in $corners; do
     # Removed first, so that a run which stops early leaves nothing of the
     # previous crossing to be copied under this one.
     rm -rf "$spec"
-    signoff sim "$config" "${benches[@]}" --corner "$corner" --samples 0 -j 3 2>&1 \
+    signoff sim "$config" "${benches[@]}" --corner "$corner" --samples 0 --schematic -j 3 2>&1 \
         | tee "$folder/sim.log"
     status=${PIPESTATUS[0]}
     echo "$status" >"$folder/exit_status"
