@@ -252,3 +252,57 @@ A vector made by ``let`` belongs to the plot that was current, and each new
 operating point makes a new plot, so a value kept across several ``op`` runs was
 lost (pseudores bench). The bench keeps each plot's name and reads
 ``{$plot}.vector``.
+
+5 Layout
+========
+
+5.1 Output common mode 19 mV low with the CMFB extracted
+--------------------------------------------------------
+The layout drew the cmc diode (7/5 um) as two fingers of 3.5 um, while the top
+sources it mirrors into stay single fingers of 7 um. The kit's model bins the
+threshold by finger width, so the ratio moved, the top sources gave less
+current at the DDA's balance, and the output common mode sat 11.5 mV (tt) and
+19.2 mV (slow_cold) below VOCM, against the 20 mV band of the startup and
+release rows (startup bench, the drawn core extracted). The schematic now has
+the cmc diode as the layout does, in two fingers, with the total width trimmed
+to 6.25 um, and the layout's fingers are 3.125 um. The error is 4.2, 6.3 and
+14.0 mV at tt, slow_cold and fast_hot (startup bench, extracted core).
+
+5.2 The pair's gate capacitance and the summing-node wiring
+-----------------------------------------------------------
+The schematic took 10 fF of wiring on each OTA input and 10 fF on each summing
+node between the capacitor array and the OTA. The extracted OTA puts 721 fF
+(inp) and 723 fF (inn) of wiring on its inputs, mostly to the pair's common
+source (348 fF), to its own drains (175 fF) and from one input to the other
+(141 fF), because the metal of each source and drain column runs beside the
+gates. With the pair's own 10.69 pF the inputs carry 11.41 pF, 6.7% more than
+the schematic, and the extracted pseudo-resistors add 0.46 fF on each summing
+node. The larger input capacitance raises the noise gain: the noise rises from 1.14 to 1.16 uVrms
+at tt and from 1.17 to 1.18 uVrms at slow_cold, and the upper corner falls from
+45.5 to 43.8 kHz at slow_cold (noise and ac benches, schematic and extracted
+core, the runs of README section 2). The estimate of 10 fF is kept for the
+summing nodes in the channel netlist, because that wiring lies outside the
+drawn cells.
+
+5.3 A tap joined only through its well
+--------------------------------------
+The CMFB's two vdd tap strips were joined only through the n-well, so LVS
+found a device that reached vdd through the well alone. Metal links join them.
+
+5.4 Contact heads of a resistor in segments
+-------------------------------------------
+The lift resistor drawn as 20 segments of 62.5 um in series adds the contact
+head of each segment, so the pseudo-resistance is 2 to 15% above the
+schematic's (pseudores bench, extracted); 40 shorter segments gave 22%, so 20
+are kept.
+
+5.5 A timer diode split into fingers
+------------------------------------
+The timer diode (8/2 um) drawn as two fingers of 4 um moved the hold by 34%,
+again through the width binning of the model. It is drawn as one finger.
+
+5.6 Magic exits 0 after a script error
+--------------------------------------
+A layout script that stopped on a Tcl error left Magic's exit status at 0, so
+an old GDS could pass the make rule. The rule removes the GDS first and fails
+on an error line in Magic's log.

@@ -462,7 +462,8 @@ against each other (M1 to M6). Each was accepted; no limit was eased.
      - Blocks DRC of the OTA.
      - Tap strips between rows; fingers in source-drain-source units.
      - DRC and LVS of radsil_ota in signoff/radsil_core.toml.
-     - Drawing in progress.
+     - Fixed: every row of the pair and of the sinks has its own tap ring, so
+       a tap lies on both sides of each row; DRC and LVS pass.
    * - L4
      - A configuration listing only the three drawn cells voids the benches
        that instantiate the bias and the capacitor network, and the CMFB
@@ -471,9 +472,14 @@ against each other (M1 to M6). Each was accepted; no limit was eased.
      - signoff/radsil_core.toml also lists radsil_bias and radsil_capfb as
        schematic-only cells; the OTA and CMFB benches instantiate the real
        bias, capacitor network and pseudo-resistors.
-     - The rows of signoff/radsil_core.toml.
-     - Fixed in the benches; the configuration runs once the blocks are
-       drawn.
+     - The rows of signoff/radsil_core.toml, and rows ota_gain and cmfb_pm of
+       the channel's configuration.
+     - Fixed. signoff fails a row of a configuration of kind analog whose
+       bench holds an undrawn cell, so the rows of radsil_core.toml use
+       benches that hold the drawn blocks with a bias and feedback network
+       of kit resistors and MIM units (benches/blocks/kit_neighbours.spice);
+       the benches with the real bias and capacitor network carry the rows
+       of the channel's configuration. All rows met.
    * - L5
      - A row's ``at`` moves only supply, temperature and parameters, so process
        and passive crossings cannot be rows of the main configuration.

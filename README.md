@@ -32,52 +32,73 @@ unit (400 fF typical).
 
 ## 2 Results
 
-The table below gives every row of the specification and the rows the design
-adds, with the value at the typical corner (tt, 1.8 V, 27 C). All figures come
-from the transistor schematics (no block is drawn yet) and were made by one
-`signoff run signoff/radsil.toml` on this revision, by the bench named in the
-last column, which writes them to `build/signoff/radsil/spec/values.csv`.
-Rows with samples give the worst of 30 fixed-seed mismatch samples. Every row
-listed is met at tt, slow_cold and fast_hot in that run except ota_gain, which
-is missed at slow_cold (74.09 dB) because the pseudo-resistor block loads the
-OTA outputs (Radsil design notes, section 1.7). That row and the model row are
-open.
+The table below gives every row of the specification and the rows that the
+design adds, each with its worst value over the corners tt, slow_cold and
+fast_hot, and over 30 fixed-seed mismatch samples where the row asks for them,
+with the place of that worst value. The column "Extracted core" comes from one
+`signoff run signoff/radsil.toml` on revision 83c308e, in which the OTA, the
+CMFB and the pseudo-resistors are simulated from their layout with extracted
+capacitance and the capacitor network and the bias from their schematics
+(signoff labels such figures "on the schematic", because two cells are not
+drawn). The column "Schematic" comes from
+`signoff sim signoff/radsil.toml BENCHES --schematic` with every bench, on the
+same revision, with every block from its schematic. Every row except model is
+met in both; the model comes with the next step of the work.
 
-| Row | Figure | Limit | tt | Source | Run |
-| --- | --- | --- | --- | --- | --- |
-| noise | noise.vn_in_uvrms, 1 Hz to 500 Hz | at most 5 uVrms | 1.355 uVrms | schematic | signoff run, noise bench |
-| noise_stretch | noise.vn_in_uvrms | at most 3 uVrms (stretch) | 1.355 uVrms | schematic | signoff run, noise bench |
-| gain | ac.gain_db at 100 Hz, 30 samples | 38.5 to 40.5 dB | 39.76 to 39.91 dB | schematic | signoff run, ac bench |
-| f_low | ac.f_low_hz | at most 1 Hz | 0.022 Hz | schematic | signoff run, ac bench |
-| f_high | ac.f_high_hz | at least 1 kHz | 43.8 kHz | schematic | signoff run, ac bench |
-| offset | offset.vos_out_mv, 70 C, 30 samples | at most 20 mV | 0.37 mV | schematic | signoff run, offset bench |
-| cmrr | cmrr.cmrr_db at 50 Hz, 30 samples | at least 60 dB | 88.0 dB | schematic | signoff run, cmrr bench |
-| cmrr_stretch | cmrr.cmrr_db | at least 80 dB (stretch) | 88.0 dB | schematic | signoff run, cmrr bench |
-| pm | stb.pm_deg | at least 60 deg | 104.5 deg | schematic | signoff run, stb bench |
-| cmfb_pm | stb.cmfb_pm_deg | at least 60 deg | 77.5 deg | schematic | signoff run, stb bench |
-| supply | supply.idd_ua, from a transient | at most 100 uA | 47.1 uA | schematic | signoff run, supply bench |
-| function_typical, function | function.gain_db, 100 Hz sine | 38.5 to 40.5 dB | 39.79 dB | schematic | signoff run, function bench |
-| startup | startup.settle_us | at most 200 us | 72.1 us | schematic | signoff run, startup bench |
-| model | model.gain_error_db | at most 0.3 dB | not built |  |  |
-| headroom | op.margin_min_mv, 0 C and 70 C | at least 50 mV | 105.2 mV | schematic | signoff run, op bench |
-| ota_gain | ota.dc_gain_db, loaded as in the channel | at least 75 dB | 75.07 dB | schematic | signoff run, ota bench |
-| rpr_low, rpr_high | pseudores.rpr_ohm | 1e12 to 1e16 ohm | 1.45e13 ohm | schematic | signoff run, pseudores bench |
-| rpr_mismatch | pseudores.rpr_ohm, 70 C, 30 samples | at least 1e12 ohm | 1.16e12 ohm | schematic | signoff run, pseudores bench |
-| noise_sinks | noise.noise_sinks_uvrms | at most 1.5 uVrms | 0.80 uVrms | schematic | signoff run, noise bench |
-| restore_gain | restore.gain_db | 38.5 to 40.5 dB | 39.79 dB | schematic | signoff run, restore bench |
-| restore_offset | restore.vos_out_mv | at most 20 mV | 0.03 mV | schematic | signoff run, restore bench |
-| restore_offset_mismatch | restore.vos_out_mv, 70 C, 30 samples | at most 20 mV | 11.9 mV | schematic | signoff run, restore bench |
-| restore_switch | pseudores.restore_ohm, EN low | at most 1e9 ohm | 1.78e7 ohm | schematic | signoff run, pseudores bench |
-| hold | pseudores.hold_ms | at least 4 ms | 18.0 ms | schematic | signoff run, pseudores bench |
-| hold_pm, hold_cmfb_pm | stb.hold_pm_deg, stb.hold_cmfb_pm_deg | at least 60 deg | 77.6, 75.8 deg | schematic | signoff run, stb bench |
-| bias_supply | bias.i_core_155_pct | at least 90 % | 94.9 % | schematic | signoff run, bias bench |
-| gain_corners, offset_corners | ac.gain_db, offset.vos_out_mv | as gain, offset | 39.79 dB, 0.0001 mV | schematic | signoff run, ac and offset benches |
+| Row | Figure | Limit | Schematic | Extracted core |
+| --- | --- | --- | --- | --- |
+| noise | noise.vn_in_uvrms | at most 5 uVrms | 1.17 (slow_cold) | 1.18 (slow_cold) |
+| gain | ac.gain_db | 38.5 to 40.5 dB | 39.95 (tt sample 28) | 39.93 (tt sample 28) |
+| f_low | ac.f_low_hz | at most 1 Hz | 0.166 (fast_hot) | 0.162 (fast_hot) |
+| f_high | ac.f_high_hz | at least 1 kHz | 45.5 kHz (slow_cold) | 43.8 kHz (slow_cold) |
+| offset | offset.vos_out_mv | at most 20 mV | 0.397 (tt temp=70 sample 19) | 0.47 (tt temp=70 sample 5) |
+| cmrr | cmrr.cmrr_db | at least 60 dB | 90.16 (tt sample 30) | 81.30 (tt sample 25) |
+| pm | stb.pm_deg | at least 60 deg | 95.97 (slow_cold) | 95.38 (slow_cold) |
+| supply | supply.idd_ua | at most 100 uA | 48.08 (tt) | 47.96 (tt) |
+| function_typical | function.gain_db | 38.5 to 40.5 dB | 39.94 (tt) | 39.93 (tt) |
+| function | function.gain_db | 38.5 to 40.5 dB | 39.94 (tt) | 39.93 (slow_cold) |
+| cmfb_pm | stb.cmfb_pm_deg | at least 60 deg | 71.50 (fast_hot) | 71.53 (fast_hot) |
+| startup | startup.settle_us | at most 200 us | 77.36 (slow_cold) | 81.17 (slow_cold) |
+| model | model.gain_error_db | at most 0.3 dB | not built | not built |
+| noise_stretch | noise.vn_in_uvrms | at most 3 uVrms (stretch) | 1.14 (tt) | 1.16 (tt) |
+| cmrr_stretch | cmrr.cmrr_db | at least 80 dB (stretch) | 90.16 (tt sample 30) | 81.30 (tt sample 25) |
+| gain_corners | ac.gain_db | 38.5 to 40.5 dB | 39.94 (tt) | 39.93 (slow_cold) |
+| offset_corners | offset.vos_out_mv | at most 20 mV | 0.000129 (tt temp=70) | 0.000927 (tt temp=70) |
+| bias_supply | bias.i_core_155_pct | at least 90 % | 93.36 (slow_cold) | 93.36 (slow_cold) |
+| ota_gain | ota.dc_gain_db | at least 75 dB | 87.24 (slow_cold) | 87.35 (slow_cold) |
+| rpr_low | pseudores.rpr_ohm | at least 1e+12 ohm | 2.48e+12 (fast_hot) | 2.53e+12 (fast_hot) |
+| rpr_high | pseudores.rpr_ohm | at most 1e+16 ohm | 9.11e+13 (slow_cold) | 1.05e+14 (slow_cold) |
+| restore_gain | restore.gain_db | 38.5 to 40.5 dB | 39.94 (tt) | 39.93 (slow_cold) |
+| restore_offset | restore.vos_out_mv | at most 20 mV | 0.185 (fast_hot) | 0.18 (fast_hot) |
+| restore_offset_mismatch | restore.vos_out_mv | at most 20 mV | 0.625 (tt temp=70 sample 16) | 0.58 (tt temp=70 sample 12) |
+| rpr_mismatch | pseudores.rpr_ohm | at least 1e+12 ohm | 2.25e+12 (tt temp=70 sample 23) | 2.45e+12 (tt temp=70 sample 12) |
+| restore_switch | pseudores.restore_ohm | at most 1e+09 ohm | 4.03e+07 (slow_cold) | 4.03e+07 (slow_cold) |
+| hold | pseudores.hold_ms | at least 4 ms | 15.79 (fast_hot) | 16.86 (fast_hot) |
+| loop_gain | stb.loop_gain_db | at least 40 dB | 44.35 (fast_hot) | 42.33 (fast_hot) |
+| out_load | pseudores.out_load_ohm | at least 1e+10 ohm | 1.07e+14 (slow_cold) | 2.22e+14 (tt) |
+| release_cm | startup.release_cm_mv | at most 20 mV | 12.11 (fast_hot) | 13.98 (fast_hot) |
+| supply_window | supply.hold_clear_ms | at least 1 ms | 23.16 (tt) | 21.84 (tt) |
+| dip_hold | dip.hold_ms | at least 4 ms | 15.76 (fast_hot dipcase=1) | 16.83 (fast_hot dipcase=1) |
+| dip_gain | dip.gain_db | 38.5 to 40.5 dB | 39.94 (tt dipcase=2) | 39.93 (slow_cold dipcase=1) |
+| dip_offset | dip.vos_out_mv | at most 20 mV | 0.186 (fast_hot dipcase=2) | 0.18 (fast_hot dipcase=1) |
+| hold_pm | stb.hold_pm_deg | at least 60 deg | 70.81 (fast_hot) | 69.33 (fast_hot) |
+| hold_cmfb_pm | stb.hold_cmfb_pm_deg | at least 60 deg | 71.83 (fast_hot) | 71.84 (fast_hot) |
 
-The noise bench also prints each device group's share. At tt the folding sinks
-give 0.80 uVrms, the pseudo-resistors 0.73, the input pair 0.64, the 10 kohm
-electrodes 0.41, the top sources 0.28 and the cascodes 0.09 uVrms. The tail,
-the CMFB and the bias add nothing without mismatch, because their noise is
-common mode.
+Two rows read devices by name, so they are judged on the schematics alone, in
+`signoff run signoff/radsil_devices.toml` on the same revision: the headroom of
+every current source (at least 50 mV) is 64.7 mV at fast_hot and 0 C, and the
+noise of the folding sinks (at most 1.5 uVrms) is 0.80 uVrms at tt. The drawn
+blocks pass DRC (KLayout and Magic) and LVS in `signoff run
+signoff/radsil_core.toml`, which also gives, with each block extracted and its
+neighbours built from kit devices, an OTA gain of 86.7 dB, a common-mode phase
+margin of 72.3 degrees and a pseudo-resistance of 2.3e12 ohm at their worst.
+
+The noise bench of the devices configuration also prints each device group's
+share on the schematics. At tt the folding sinks give 0.80 uVrms, the input
+pair 0.64, the 10 kohm electrodes 0.41, the top sources 0.28, the cascodes 0.09
+and the pseudo-resistors 0.001 uVrms. The tail, the CMFB and the bias add
+nothing without mismatch, because their noise is common mode, and so does the
+pseudo-resistors' gate bias, which drives both halves through one gate line.
 
 ## 3 Blocks
 
@@ -152,14 +173,22 @@ signal; `make overload_run` shows the case.
 
 ## 5 Building and testing
 
-The project needs the SKY130 kit under `PDK_ROOT`, xschem, ngspice 45, Python 3
-with pytest and numpy, and `signoff`, the project's sign-off tool. signoff judges
-every row of the specification over corners and mismatch; its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed is listed in `signoff/pending`.
+The project needs the SKY130 kit under `PDK_ROOT`, xschem, Magic, ngspice 45,
+Python 3 with pytest and numpy, and `signoff`, the project's sign-off tool.
+signoff judges every row of the specification over corners and mismatch, and
+the drawn blocks' DRC and LVS; its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that all that failed is listed in
+`signoff/pending`. Three configurations are judged:
 
-Build the netlists and run the channel at typical:
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/radsil.toml | models | every row of the specification and the channel's own rows, with the OTA, CMFB and pseudo-resistors extracted from their layout |
+| signoff/radsil_core.toml | analog | DRC, LVS and extraction of the three drawn blocks, and one row on each with its neighbours built from kit devices |
+| signoff/radsil_devices.toml | models | the rows that read devices by name (headroom, noise of the folding sinks), on the schematics |
 
+Build the netlists and the layouts, and run the channel at typical:
+
+    make netlist layout
     make typical
 
 Run the project's tests and the whole sign-off, as CI does:
@@ -167,27 +196,29 @@ Run the project's tests and the whole sign-off, as CI does:
     make check
 
 One bench at one corner while designing: `make bench BENCH=ac CORNER=slow_cold`.
+The pictures of the drawn blocks in `doc/` come from their GDS by
+`make pictures`, which needs a Python with the klayout module (`PYTHON_EXE`).
 
-Run the block benches, the pseudores bench and the function bench once at each
-crossing of the supply and temperature ranges, outside CI, and write their
-table to `doc/crossings.rst`:
+Run the block benches, the pseudores, function, headroom and supply-dip
+benches once at each crossing of the supply and temperature ranges, outside
+CI, and write their table to `doc/crossings.rst`:
 
     make crossings
 
-Three sweeps record the channel beyond the rows of the specification (Radsil
+Four sweeps record the channel beyond the rows of the specification (Radsil
 sweeps). Each runs in a few minutes at most on three cores and keeps its runs in
 `build/sweeps/NAME`:
 
     make cmrr_split      # CMRR at tt under capacitor and transistor mismatch apart
     make overload_run    # 20 s after a 200 mV electrode step, with and without an EN pulse
     make offset_rwave    # output baseline under an R-wave-like pulse train at 70 C
+    make slow_ramp       # gain and offset after supply ramps of 100 us to 1 s
 
 ## 6 Open items
 
-`signoff/pending` lists what is not built or not met: the OTA's loaded gain at
-slow_cold, the drawn OTA, CMFB and pseudo-resistors, the real-number model with
-its ten-second record and its agreement row, the datasheet, the planted faults
-still to come and the rectification that the R-wave sweep measures.
+`signoff/pending` lists what is not built or not met: the real-number model
+with its ten-second record and its agreement row, the datasheet and the planted
+fault that moves a model figure.
 
 ## 7 Documents
 
@@ -196,4 +227,5 @@ still to come and the rectification that the R-wave sweep measures.
 | doc/design_review.rst | failing cases found by review, with fix and covering run |
 | doc/design_notes.rst | design failures met, with cause and fix |
 | doc/crossings.rst | benches at the crossings of the ranges, generated by `make crossings` |
-| doc/sweeps.rst | CMRR split, overload recovery and R-wave baseline, from their make targets |
+| doc/sweeps.rst | CMRR split, overload recovery, R-wave baseline and slow supply ramps, from their make targets |
+| doc/layout_*.png | the drawn OTA, CMFB and pseudo-resistors, from their GDS by `make pictures` |
