@@ -15,8 +15,11 @@ points with the kit's models were the only simulations a review ran.
 
 The tables below give each failing case in short, its severity, the fix or the
 reason for none, the test or run that covers it, and where it stands. Unless a
-row says otherwise, "met" refers to one ``signoff run signoff/radsil.toml`` on
-this revision, on the transistor schematics at tt, slow_cold and fast_hot.
+row says otherwise, "met" and the figures refer to one ``signoff run
+signoff/radsil.toml`` on revision 83c308e, with the OTA, CMFB and
+pseudo-resistors extracted, at tt, slow_cold and fast_hot, and to
+``signoff run signoff/radsil_devices.toml`` on the same revision for the rows
+that read devices by name (headroom, noise of the sinks).
 
 2 Review of the plan
 ====================
@@ -44,8 +47,8 @@ specification was eased.
      - Input pair, DDA pairs and bias core mirror use pfet_01v8_lvt.
      - Row headroom (op bench: VSD - VDSAT of every current source at 0 C and
        70 C at each corner); rows gain_corners and function at slow_cold.
-     - Met. Least margin 98.4 mV (fast_hot, 0 C); 99.9 mV at slow_cold and
-       122.9 mV at ss, 1.62 V, 70 C.
+     - Met. Least margin 64.7 mV (fast_hot, 0 C); 71.9 mV at slow_cold and
+       83.6 mV at ss, 1.62 V, 70 C, in the pseudo-resistors' sink.
    * - R2
      - The bias core's branch with the pfet mirror diode needs 1.83 to 1.92 V at
        ss, 0 C with the standard pfet, and the core nfet's VGS is 0.70 V with its
@@ -54,9 +57,8 @@ specification was eased.
      - Low-threshold pfet mirror and nfets; design target 1.45 V at slow_cold.
      - Row startup at every corner; row bias_supply (bias bench DC sweep from
        1.2 V to 1.98 V: core current at 1.55 V against 1.98 V).
-     - Met. Start-up 70 to 81 us; core at 1.55 V is 93.4 % at slow_cold. At
-       the crossings ss and ff at 1.62 V, 70 C the core at 1.55 V is 95.8 %
-       and 96.0 to 96.2 % (bias bench, ``make crossings`` on revision 04d408a,
+     - Met. Start-up 71 to 81 us; core at 1.55 V is 93.4 % at slow_cold, and
+       93.2 % or more at every crossing (bias bench, ``make crossings``,
        Radsil at the crossings of the ranges, section 3).
    * - R3
      - A pseudo-resistor with a fixed gate drive gains 30 to 55 times in
@@ -65,13 +67,13 @@ specification was eased.
        slow_cold, below gmin.
      - Blocks f_low at fast_hot.
      - Four series low-threshold elements with gates lifted above a replica by
-       a PTAT current times a res_high_po.
+       a PTAT current times a res_high_po (section 5 for the gate bias as
+       built).
      - Rows rpr_low, rpr_high and rpr_mismatch (pseudores bench); row f_low with
        the ac bench swept from 1e-5 Hz.
-     - Met. RPR 1.8e12 to 2.9e13 ohm over the corners, 1.16e12 ohm worst of 30
-       samples at 70 C; f_low 0.014 to 0.21 Hz. At ff, 1.62 V, 70 C RPR is
-       1.53e12 ohm with low passives and 1.67e12 ohm with high passives
-       (pseudores bench, ``make crossings`` on revision 04d408a, Radsil at the
+     - Met. RPR 2.5e12 to 1.05e14 ohm over the corners, 2.45e12 ohm worst of
+       30 samples at 70 C; f_low 0.0033 to 0.16 Hz. At the crossings RPR is at
+       least 2.0e12 ohm (pseudores bench, ``make crossings``, Radsil at the
        crossings of the ranges, section 3).
    * - R4
      - The noise budget assumed gm/ID of 36 and left the folding sinks at 8 uA
@@ -81,7 +83,7 @@ specification was eased.
        series, 2 uA top sources, cmc on the top sources only.
      - Row noise at every corner, with each device group printed; row
        noise_sinks (at most 1.5 uVrms at tt).
-     - Met. 1.36 uVrms at every corner; sinks 0.80 uVrms at tt.
+     - Met. 1.15 to 1.18 uVrms over the corners; sinks 0.80 uVrms at tt.
    * - R5
      - With the pair's well on its common source the summing nodes follow 0.987
        of the electrode common mode, so capacitor mismatch limits CMRR only near
@@ -91,9 +93,9 @@ specification was eased.
        cmc path.
      - Row cmrr with 30 samples. A make target running the cmrr bench with
        capacitor mismatch alone and with transistor mismatch alone.
-     - Row met, 88.0 dB worst of 30 samples (stretch 80 dB met). The split make
-       target is built, and capacitor mismatch alone gives 96.6 dB worst
-       (Radsil sweeps, section 1).
+     - Met, 81.3 dB worst of 30 samples with the core extracted and 90.2 dB on
+       the schematics (stretch 80 dB met). ``make cmrr_split`` gives 96.6 dB
+       worst for capacitor mismatch alone (Radsil sweeps, section 1).
    * - R6
      - A 200 mV electrode step clips the outputs, and the summing nodes then
        discharge through femtoampere currents, so recovery takes seconds at tt
@@ -104,15 +106,15 @@ specification was eased.
      - Rows restore_gain, restore_offset, restore_offset_mismatch and
        restore_switch. A make target with a 20 s transient and the step at tt
        and slow_cold, with and without a 10 ms EN-low pulse.
-     - Rows met (section 4). The 20 s make target is built (Radsil sweeps,
-       section 2).
+     - Rows met (sections 4 and 5). ``make overload_run`` records the 20 s
+       recovery (Radsil sweeps, section 2).
    * - R7
      - 180 uS of gm at 5 uA is above the weak-inversion ceiling, so the upper
        corner and the thermal noise were optimistic.
      - Minor.
      - Budget restated at gm/ID 18.
      - Row f_high at every corner.
-     - Met. 38.4 kHz at slow_cold.
+     - Met. 43.8 kHz at slow_cold.
 
 3 Second review of the plan
 ===========================
@@ -141,21 +143,23 @@ A second reading of the plan and the specification gave one case, which held.
      - Rows restore_gain and restore_offset at every corner (200 mV step, 10 us
        EN-low pulse, then gain and offset), restore_offset_mismatch with 30
        samples at 70 C.
-     - Fixed and met: 39.78 to 39.79 dB and at most 0.27 mV at the corners,
-       11.9 mV worst of 30 samples.
+     - Fixed and met: 39.93 dB and at most 0.18 mV at the corners, 0.58 mV
+       worst of 30 samples.
 
 4 Change of the plan: restore and hold
 ======================================
 
-The change answers S1 and the two reviews below. In the plan, EN low turned
+The change answers S1 and the two reviews below; section 5 later replaced its
+gate drive and soft release. In the plan, EN low turned
 the pseudo-resistors fully on. The channel as built has no separate restore
 switch. EN low, or the hold that follows EN rising or a supply ramp, pulls the
 element gates to VSS, so the four elements of each half conduct (11 to 40 Mohm)
 and the OTA, once biased, runs at unity DC feedback through them. During the
 hold the replica is disconnected from the outputs. The hold is timed by an 8 pF
 capacitor charged by a PTAT current from ib_pr, so it starts only once the bias
-runs, and lasts 13.6 to 18.0 ms over the corners. A 4 pF capacitor on each gate
-line lets the gates rise over about 10 ms when the hold ends.
+runs, and lasted 13.6 to 18.0 ms over the corners. A 4 pF capacitor on each
+gate line was meant to let the gates rise over about 10 ms when the hold ends;
+it did not (design notes 3.11).
 
 4.1 Review of the first version (a separate restore switch)
 -----------------------------------------------------------
@@ -198,7 +202,8 @@ line lets the gates rise over about 10 ms when the hold ends.
      - Hold of 13.6 to 18.0 ms, timer diode of 16 um2 and series devices of
        8 um2 each.
      - Row hold (at least 4 ms), row restore_offset_mismatch.
-     - Fixed and met.
+     - Fixed and met; the hold of section 5 lasts 16.9 to 24.0 ms at the
+       corners.
    * - C4
      - The timer is emptied only by EN low. A supply dip to 1.0 to 1.3 V for
        100 us with EN high stops the bias core, but the timer stays above its
@@ -214,15 +219,16 @@ line lets the gates rise over about 10 ms when the hold ends.
      - Not covered by pm or cmfb_pm.
      - stb bench measures both loops a second time with the timer forced empty.
      - Rows hold_pm and hold_cmfb_pm.
-     - Met. At least 70.5 and 73.2 degrees.
+     - Met. At least 69.3 and 71.8 degrees.
    * - C6
      - Without mismatch the two halves are identical, so the restore row can't
        fail on offset.
      - Restore row weak.
      - Restore row under mismatch.
      - Row restore_offset_mismatch, 30 samples at 70 C.
-     - Met, 11.9 mV worst. It found an offset of up to 24.4 mV from the
-       elements' channel charge, fixed by the slow gate rise (design notes 3.9).
+     - Met, 0.58 mV worst. It found an offset of up to 24.4 mV from the
+       elements' channel charge (design notes 3.9 and 3.11), removed by the
+       gate ramp of section 5.
    * - C7
      - The kit's fets default to zero junction areas, and BSIM4 then uses a fixed
        1e-14 A a junction, which hides the real leakage.
@@ -286,7 +292,8 @@ line lets the gates rise over about 10 ms when the hold ends.
      - RPR with the real bias and areas is 1.8e12 ohm at fast_hot; the lift is
        set for 1.45e13 ohm at tt.
      - Rows rpr_low and rpr_mismatch; row f_low.
-     - Met. 1.16e12 ohm worst of 30 samples at 70 C; f_low 0.21 Hz at fast_hot.
+     - Met. 2.45e12 ohm worst of 30 samples at 70 C; f_low 0.16 Hz at
+       fast_hot.
    * - D6
      - As C5: the loop during the hold adds up to 27 degrees of lag at
        fast_hot.
