@@ -152,7 +152,8 @@ line at VSS while the OTA, at unity DC feedback, brings the summing nodes to
 the output level. The second (4 pF) then raises the gate line slowly, so the
 elements turn off while their channel charge still drains to the outputs, and
 at its end the gate line is switched to the gate bias. The whole hold lasts
-13.6 to 30 ms over the corners and crossings. The timers, their inverters and
+13.6 to 30 ms over the corners and crossings on the schematics, and about 6%
+longer with the pseudo-resistors extracted. The timers, their inverters and
 the EN inverter of the bias block are the channel's only logic. It has no
 clock, so the logic bench, reset test and digital flow of the sign-off do not
 apply.
@@ -164,12 +165,14 @@ with EN tied high, to 1.0 V for 100 us or to 0 V, runs the whole hold again, as
 EN does, and a slow supply ramp (1 s) ends its hold at 1.36 to 1.49 V with no
 offset left after it.
 
-**A restore with a signal running.** The release of the hold samples the input
-at that instant, as any AC-coupled amplifier does: the output starts with an
-offset of the gain times the instantaneous input (45 to 48 mV with a 1 mVpp
-100 Hz signal), which then decays with RPR times CF, seconds at typical. Where
-a clean baseline matters, EN should be pulsed while the electrodes carry no
-signal; `make overload_run` shows the case.
+**A restore with a signal running.** The release of the hold samples the input,
+as any AC-coupled amplifier does, but over the few milliseconds in which the
+gate line ramps, so the output starts with an offset of 42 to 81 times the
+input of that moment, with its sign (20 mV at tt and 38 to 40 mV at slow_cold
+with a 1 mVpp 100 Hz signal), which then decays with RPR times CF, 18 s at tt
+and 37 to 42 s at slow_cold. Where a clean baseline matters, EN should be
+pulsed while the electrodes carry no signal; `make overload_run` shows the case
+(Radsil sweeps, section 2).
 
 ## 5 Building and testing
 
