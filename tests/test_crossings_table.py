@@ -15,6 +15,12 @@ CASES = ROOT / "tests" / "cases" / "crossings"
 SCRIPT = ROOT / "scripts" / "crossings_table.py"
 
 
+def restore_names(folder):
+    """The cases keep their logs as NAME.log.txt; the runs name them NAME.log."""
+    for path in folder.rglob("*.log.txt"):
+        path.rename(path.with_suffix(""))
+
+
 def prepare(tmp_path, overlay=None, clear=False):
     """A copy of the known runs, with one case's files laid over ff_hot."""
     runs = tmp_path / "runs"
@@ -23,6 +29,7 @@ def prepare(tmp_path, overlay=None, clear=False):
         shutil.rmtree(runs / "ff_hot")
     if overlay:
         shutil.copytree(CASES / overlay / "ff_hot", runs / "ff_hot", dirs_exist_ok=True)
+    restore_names(runs)
     return runs
 
 
@@ -86,7 +93,7 @@ def test_missing_file_fails(tmp_path, path):
                                           ("run.log", "ff_hot/cmfb/run.log")])
 def test_garbled_line_fails(tmp_path, source, path):
     runs = prepare(tmp_path)
-    shutil.copy(CASES / "garbled" / source, runs / path)
+    shutil.copy(CASES / "garbled" / (source + ".txt" if source.endswith(".log") else source), runs / path)
     result, doc = run(tmp_path, runs)
     assert result.returncode != 0
     assert path.split("/")[-1] in result.stderr
