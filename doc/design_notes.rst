@@ -2,10 +2,14 @@
 Radsil design notes: failures met
 ===================================
 
-Each first cut that did not work is kept here with its cause and its fix. Every
-figure comes from the transistor schematics, in a ``signoff sim`` run of the bench
-named in brackets at the corner named, on the revision that made the fix. Figures
-of sections 1 and 2 without a corner are at tt.
+Each first cut that did not work is kept here with its cause and its fix. Unless
+a note names another run, every figure comes from the transistor schematics, in a
+``signoff sim`` run of the bench named in brackets at the corner named, on the
+revision that made the fix. "The runs of README section 2" are the
+``signoff run signoff/radsil.toml`` on revision 83c308e, with the OTA, CMFB and
+pseudo-resistors extracted, and the ``signoff sim --schematic`` run of every
+bench on the same revision. Figures of sections 1 and 2 without a corner are at
+tt.
 
 1 OTA and CMFB
 ==============
@@ -43,8 +47,9 @@ With only half of each top source on cmc, the CMFB transconductance was about
 OTA needed more top current than the steered half could give, and the output
 common mode stayed 20 to 22 mV high for about 280 us (startup bench, fast_hot).
 Both halves of each top source now sit on cmc, which doubles the transconductance.
-Start-up is 70 to 81 us at every corner and the common-mode loop keeps 75 to 80
-degrees (startup and stb benches, the last ``signoff run``).
+Start-up was 70 to 81 us at every corner and the common-mode loop kept 75 to 80
+degrees (startup and stb benches, ``signoff run signoff/radsil.toml`` on revision
+5d607e7, on the schematics).
 
 1.7 DC gain of 74 to 76 dB with the real loads
 ----------------------------------------------
@@ -63,8 +68,9 @@ own, and the 4 um nfet of the sink gives 34 nS of it (AC current and operating
 point of a copy of the bench outside the project, tt). The channel benches
 always carried this load, so their figures do not move. The differential loop
 gain at 100 Hz is 32.7 dB and the common-mode loop gain at 1 Hz is 50.1 dB
-(cmfb bench, tt). Fixed by the gate bias of 3.10: the loaded gain is 87.3 to
-87.9 dB (ota bench, the three corners).
+(cmfb bench, tt). Fixed by the gate bias of 3.10: the loaded gain is at least
+87.24 dB on the schematics and 87.35 dB with the core extracted (ota bench, the
+runs of README section 2).
 
 2 Bias
 ======
@@ -159,8 +165,9 @@ cascode on the sink brought the load to 1 to 2 nS, but the review of the change
 showed that an output swing of 0.1 to 0.2 V then took the sink or the lift
 source out of saturation (design review, E1 and E2). The gate bias is now one
 network referred to VOCM, which no output loads: the block adds at least
-1e14 ohm on an output from 0.45 V to 1.26 V (pseudores bench, out_load_ohm), and
-the loop gain is 44.3 to 44.9 dB (stb bench, the three corners).
+1.07e14 ohm on an output from 0.45 V to 1.26 V (pseudores bench, out_load_ohm),
+and the loop gain is at least 44.35 dB on the schematics and 42.33 dB with the
+core extracted (stb bench, the runs of README section 2).
 
 3.11 The gate lines rose in 10 us, not 10 ms
 --------------------------------------------
@@ -170,9 +177,10 @@ charge of the elements was left on the summing nodes, and the replica pulled the
 charging current from the outputs, a common-mode dip of 36 mV (startup bench run
 to 40 ms, tt). The hold now has two timers: the first keeps the gate line at VSS,
 the second raises it over 6 to 11 ms, and only then is the line switched to the
-gate bias. The offset after a restore is at most 0.64 mV over 30 samples at
-70 C, and the output common mode stays within 11.7 mV of VOCM from the release
-on (restore and startup benches, the last ``signoff run``).
+gate bias. The offset after a restore is at most 0.63 mV over 30 samples at
+70 C on the schematics and 0.58 mV with the core extracted, and the output
+common mode stays within 12.1 and 14.0 mV of VOCM from the release on
+(restore and startup benches, the runs of README section 2).
 
 3.12 One ramp from the start left the summing nodes low
 -------------------------------------------------------

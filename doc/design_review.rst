@@ -315,11 +315,12 @@ channel charge on the summing nodes and pulled on the output common mode. A
 supply dip with EN high did not run the hold again.
 
 As built after the review below, one gate-bias network serves both halves.
-A pfet mirror drives 0.2 uA into GEL, a res_high_po of 0.35 by 2100 um runs
-from GEL down to GREF, and a pfet_01v8_lvt replica with its source and n-well
-on VOCM feeds GREF, which a cascoded nfet sink of 2.5 units pulls down. The
-network draws 24 to 54 nA from VOCM and nothing from the outputs, and it runs
-through the hold as in use. The elements of both halves share one gate line,
+A pfet mirror drives 0.3 uA into GEL, a res_high_po of 0.35 by 1250 um runs
+from GEL down to GREF, and a pfet_01v8_lvt replica (12 x 10/2 um) with its
+source and n-well on VOCM feeds GREF, which a cascoded nfet sink of 3.5 units
+of 0.1 uA pulls down. The network draws 21 to 50 nA from VOCM (pseudores
+bench, revision 83c308e) and nothing from the outputs, and it runs through the
+hold as in use. The elements of both halves share one gate line,
 which an nfet joins to GEL in use and another to the ramp node VRAMP during
 the hold. The hold has two timers: the first keeps the gate line at VSS, so
 the elements are fully on, and the second then raises it slowly, so the
@@ -390,7 +391,8 @@ kit's models. The table gives the review's findings.
      - The replica current was 14.5 to 21.5 nA with a sigma of about 4.5 nA
        from mirror mismatch.
      - Low (yield).
-     - A sink of 2.5 units, so the replica carries 24 to 54 nA.
+     - A sink of 3.5 units against a lift of 3, so the replica carries 21
+       to 50 nA.
      - Rows rpr_mismatch (30 samples at 70 C) and rpr_high; the pseudores
        bench prints replica_na.
      - Fixed and met.
