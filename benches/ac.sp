@@ -23,5 +23,10 @@ meas ac gain_db find gain at=100
 let corner = gain_db - 3
 meas ac f_low_hz when gain=$&corner rise=1
 meas ac f_high_hz when gain=$&corner fall=last
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt gain
 .endc
 .end

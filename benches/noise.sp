@@ -22,5 +22,11 @@ setplot noise2
 print all > noise_devices.txt
 let vn_in_uvrms = inoise_total * 1e6
 print vn_in_uvrms
+
+* input-referred density for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt inoise_spectrum
 .endc
 .end

@@ -21,8 +21,13 @@ vsinn  sinn  0  sin(0.8 -0.5m 100 40m)
 
 .control
 set num_threads=1
-save outp outn srcp srcn
+save outp outn srcp srcn en
 tran 20u 70m 0 20u
+
+* record for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata restore.txt v(srcp) v(srcn) v(en) v(outp) v(outn)
 
 * over the last two periods, long after the hold
 let wt = 2 * pi * 100 * time
