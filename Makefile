@@ -23,7 +23,7 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlist layout pictures typical bench test check signoff clean \
-        crossings cmrr_split overload_run offset_rwave slow_ramp
+        crossings cmrr_split overload_run offset_rwave slow_ramp datasheet plots
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -110,6 +110,25 @@ slow_ramp: netlist
 	signoff sim sweeps/slow_ramp.toml slowramp --corner tt,slow_cold,sf_1v62_0c,fs_1v62_70c \
 	    --at ramp=100u,0.1,1 -j 3 --out $(SWEEPS)/$@/signoff > $(SWEEPS)/$@/sim.log 2>&1; \
 	    status=$$?; cat $(SWEEPS)/$@/sim.log; exit $$status
+
+# ============================================================================
+# Datasheet
+# ============================================================================
+
+# The results table and the curves read the last whole sign-off run of each
+# configuration, and the model's record.
+SIGNOFF_RUNS ?= build/signoff
+PLOT_RUNS    ?= $(SIGNOFF_RUNS)/radsil
+RECORD       ?= build/model/record/record.txt
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --runs $(SIGNOFF_RUNS) --out doc/datasheet_results.rst
+
+plots:
+	$(PYTHON) scripts/plots.py gain $(PLOT_RUNS) --out doc/curve_gain.png
+	$(PYTHON) scripts/plots.py noise $(PLOT_RUNS) --out doc/curve_noise.png
+	$(PYTHON) scripts/plots.py restore $(PLOT_RUNS) --out doc/curve_restore.png
+	$(PYTHON) scripts/plots.py record $(RECORD) --out doc/curve_record.png
 
 # ============================================================================
 # Tests

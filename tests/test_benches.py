@@ -65,6 +65,20 @@ def test_ac(tmp_path):
     assert figures["f_high_hz"] == pytest.approx(FHIGH, rel=0.02)
 
 
+def read_curve(path, columns):
+    lines = path.read_text().splitlines()
+    assert lines[0].split() == columns
+    return np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+
+
+def test_ac_writes_its_curve(tmp_path):
+    run_bench(tmp_path, "ac")
+    curve = read_curve(tmp_path / "benches" / "ac_curve.txt", ["frequency", "gain"])
+    for frequency in (FLOW, 100, FHIGH, 1e5):
+        expected = 20 * math.log10(bandpass(frequency))
+        assert np.interp(math.log(frequency), np.log(curve[:, 0]), curve[:, 1]) == pytest.approx(expected, abs=0.05)
+
+
 def test_ac_halved_gain(tmp_path):
     figures = run_bench(tmp_path, "ac", ".param gain=50")
     assert figures["gain_db"] == pytest.approx(20 * math.log10(bandpass(100) / 2), abs=0.01)
@@ -102,6 +116,14 @@ def test_noise_of_the_sources_alone(tmp_path):
     kelvin = 300.15
     expected = math.sqrt(4 * 1.380649e-23 * kelvin * 20e3 * (500 - 1))
     assert figures["vn_in_uvrms"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+def test_noise_writes_its_density(tmp_path):
+    run_bench(tmp_path, "noise")
+    curve = read_curve(tmp_path / "benches" / "noise_curve.txt", ["frequency", "inoise_spectrum"])
+    density = math.sqrt(4 * 1.380649e-23 * 300.15 * 20e3)
+    assert curve[0, 0] == pytest.approx(1) and curve[-1, 0] == pytest.approx(500)
+    assert curve[:, 1] == pytest.approx(density, rel=0.01)
 
 
 def loop_margin(gain, pole1, pole2):
@@ -177,6 +199,20 @@ def test_restore_gain_and_offset(tmp_path):
     gain = GAIN * 2 / math.sqrt(5) / math.hypot(1, 100 / FHIGH)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.05)
     assert figures["vos_out_mv"] == pytest.approx(7.0, abs=0.5)
+
+
+def test_restore_writes_its_record(tmp_path):
+    run_bench(tmp_path, "restore", ".param flow=50 vos=-7m")
+    columns = ["time", "v(srcp)", "v(srcn)", "v(en)", "v(outp)", "v(outn)"]
+    record = read_curve(tmp_path / "benches" / "restore.txt", columns)
+    time, inp, inn, enable, outp, outn = record.T
+    before, after = time < 0.9e-3, (time > 1.1e-3) & (time < 39e-3)
+    assert (inp - inn)[before] == pytest.approx(0.2, abs=1e-6)
+    assert (inp - inn)[after] == pytest.approx(0.4, abs=1e-6)
+    low = time[enable < 0.9]
+    assert low[0] == pytest.approx(3e-3, abs=2e-5) and low[-1] == pytest.approx(3.01e-3, abs=2e-5)
+    # the stand-in's offset is OUTP - OUTN = -7 mV, so the sign of each output shows
+    assert np.mean((outp - outn)[(time > 50e-3)]) == pytest.approx(-7e-3, abs=0.5e-3)
 
 
 def run_startup(tmp_path, params=""):
