@@ -2,15 +2,9 @@
 # ----------------------------------------------------------------------------
 # plots.py  curves of the datasheet from bench outputs
 # ----------------------------------------------------------------------------
-"""Draw one curve of the datasheet as a PNG.
-
-    plots.py gain RUN [RUN ...] --out PNG      ac_curve.txt of each corner
-    plots.py noise RUN [RUN ...] --out PNG     noise_curve.txt of each corner
-    plots.py restore RUN [RUN ...] --out PNG   restore.txt of each corner
-    plots.py record RECORD --out PNG           the model's record.txt
-
-RUN is a signoff run folder (its spec/BENCH/CORNER/ holds the bench's files).
-Each corner must be found in exactly one of the folders given.
+"""A RUN is a signoff run folder, whose spec/BENCH/CORNER/ holds what the bench
+wrote. Single-corner runs each leave one corner, so several may be given, and
+each corner must be found in exactly one of them.
 """
 
 import argparse
@@ -193,7 +187,8 @@ def plot_record(path, out):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="draw a curve of the datasheet")
-    parser.add_argument("curve", choices=["gain", "noise", "restore", "record"])
+    parser.add_argument("curve", choices=["gain", "noise", "restore", "record"],
+                        help="ac_curve.txt, noise_curve.txt or restore.txt of each corner, or the model's record")
     parser.add_argument("inputs", nargs="+", type=pathlib.Path,
                         help="run folders, or the record file for 'record'")
     parser.add_argument("--out", required=True, type=pathlib.Path)
