@@ -126,11 +126,18 @@ that they read.
 5 Curves
 ========
 
-The curves come from three runs of
-``signoff sim signoff/radsil.toml ac noise restore --corner CORNER --samples 0 -j 1``,
-one for each corner, on revision 8028c15 with the core extracted as in
-section 4. Their figures agree with those of section 4 at every corner. The
-pictures are drawn by ``make plots``.
+The curves come from three runs of the command below, one for each corner
+(CORNER), on revision 8028c15 with the core extracted as in section 4.
+
+::
+
+    signoff sim signoff/radsil.toml ac noise restore --corner CORNER --samples 0 \
+        -j 1 --out build/curves/CORNER
+
+Their figures agree with those of section 4 at every corner. The pictures
+are drawn by ``make plots`` with ``PLOT_RUNS`` set to the three run folders.
+That target also draws the model's record, which does not exist yet, so it
+ended with an error after these three.
 
 The gain from the electrodes to the differential output is 39.92 dB to
 39.93 dB at 100 Hz over the corners. The lower -3 dB corner is 0.0033 Hz to
@@ -169,9 +176,9 @@ turned fully on, so each summing node is tied to its output (the restore).
 When EN rises, the restore is held on while the bias starts and the OTA, at
 unity DC feedback, brings the summing nodes to the output level. The elements
 then turn off slowly and the channel amplifies. No signal is passed during
-the hold. A supply detector that reads low below about 1.3 V to 1.45 V empties
-the hold timers, so a power-up and a dip of the supply with EN tied high run
-the same hold as EN does.
+the hold. A supply detector empties the hold timers while the supply is low,
+so a power-up and a dip of the supply with EN tied high run the same hold as
+EN does.
 
 The table gives the figures of the restore and the hold, from the sign-off run
 of section 4 unless the Run column says otherwise.
