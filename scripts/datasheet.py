@@ -193,11 +193,16 @@ def bench_cells(bench, cells, channel, root, name):
         listed = [listed] if isinstance(listed, str) else listed
         if not listed:
             raise DatasheetError(f"{name}: command bench {bench['name']} lists no cell")
-        unknown = [cell for cell in listed if cell not in cells]
-        if unknown:
-            raise DatasheetError(f"{name}: bench {bench['name']} holds {', '.join(unknown)}, "
-                                 "which is no cell of the configuration")
-        return set(listed), True
+        held = set()
+        for cell in listed:
+            if cell in cells:
+                held.add(cell)
+            elif cell in channel:
+                held |= channel[cell]
+            else:
+                raise DatasheetError(f"{name}: bench {bench['name']} holds {cell}, "
+                                     "which is no cell of the configuration")
+        return held, True
     if "deck" not in bench:
         raise DatasheetError(f"{name}: bench {bench['name']} has neither deck nor command")
     return deck_cells(root / bench["deck"], cells, channel), False

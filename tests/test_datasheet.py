@@ -140,6 +140,15 @@ def test_command_bench_of_schematic_cells(tmp_path):
     assert cells(doc, "model_gain")[-2] == "model against schematic"
 
 
+def test_command_bench_of_the_whole_channel(tmp_path):
+    root = prepare(tmp_path)
+    edit(root / "signoff" / "radsil.toml", 'cell    = ["radsil_ota", "radsil_cmfb", "radsil_capfb", '
+         '"radsil_pseudores", "radsil_bias"]', 'cell    = "radsil"')
+    result, doc = run(root, "--revision", "abc1234")
+    assert result.returncode == 0, result.stderr
+    assert cells(doc, "model_gain")[-2] == MODEL
+
+
 def test_analog_bench_with_a_schematic_cell(tmp_path):
     root = prepare(tmp_path)
     edit(root / "benches" / "blocks" / "ota_alone.sp", "kit_bias", "radsil_bias")
