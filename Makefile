@@ -23,7 +23,7 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlist layout pictures typical bench test check signoff clean \
-        crossings cmrr_split overload_run offset_rwave slow_ramp
+        crossings cmrr_split overload_run offset_rwave slow_ramp model_compare model_record
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -110,6 +110,36 @@ slow_ramp: netlist
 	signoff sim sweeps/slow_ramp.toml slowramp --corner tt,slow_cold,sf_1v62_0c,fs_1v62_70c \
 	    --at ramp=100u,0.1,1 -j 3 --out $(SWEEPS)/$@/signoff > $(SWEEPS)/$@/sim.log 2>&1; \
 	    status=$$?; cat $(SWEEPS)/$@/sim.log; exit $$status
+
+# ============================================================================
+# Model
+# ============================================================================
+
+# The model's testbenches, built by Verilator, which runs them many times
+# faster than Icarus and prints the same figures.
+MODEL         := build/model
+MODEL_CORNERS := tt slow_cold
+VERILATOR     := verilator --binary --timing -O3 -j 1
+
+$(MODEL)/bin/radsil_%_tb: model/radsil_%_tb.sv model/radsil.sv
+	@mkdir -p $(MODEL)/bin $(MODEL)/verilator
+	$(VERILATOR) --Mdir $(MODEL)/verilator/$* -o $(CURDIR)/$@ model/radsil.sv $< \
+	    --top-module radsil_$*_tb > $(MODEL)/verilator/$*.log 2>&1 \
+	    || { tail -n 20 $(MODEL)/verilator/$*.log; exit 1; }
+
+# restore, start-up and overload testbenches on the parameters that the
+# model bench extracts at each corner, and one table of their figures
+model_compare: netlist $(MODEL)/bin/radsil_restore_tb $(MODEL)/bin/radsil_startup_tb \
+               $(MODEL)/bin/radsil_overload_tb
+	scripts/model_compare.sh $(MODEL_CORNERS)
+
+# the ten-second record on the committed typical parameters
+model_record: $(MODEL)/bin/radsil_record_tb
+	@test -s model/radsil_tt.params || { echo "model_record: model/radsil_tt.params is missing"; exit 1; }
+	@rm -rf $(MODEL)/record && mkdir -p $(MODEL)/record
+	cd $(MODEL)/record && $(CURDIR)/$(MODEL)/bin/radsil_record_tb \
+	    +radsil_params=$(CURDIR)/model/radsil_tt.params +verilator+quiet > figures.log 2>&1; \
+	    status=$$?; cat figures.log; exit $$status
 
 # ============================================================================
 # Tests

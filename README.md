@@ -177,7 +177,8 @@ pulsed while the electrodes carry no signal; `make overload_run` shows the case
 ## 5 Building and testing
 
 The project needs the SKY130 kit under `PDK_ROOT`, xschem, Magic, ngspice 45,
-Python 3 with pytest and numpy, and `signoff`, the project's sign-off tool.
+Icarus Verilog and Verilator, Python 3 with pytest and numpy, and `signoff`,
+the project's sign-off tool.
 signoff judges every row of the specification over corners and mismatch, and
 the drawn blocks' DRC and LVS; its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that all that failed is listed in
@@ -216,6 +217,17 @@ sweeps). Each runs in a few minutes at most on three cores and keeps its runs in
     make overload_run    # 20 s after a 200 mV electrode step, with and without an EN pulse
     make offset_rwave    # output baseline under an R-wave-like pulse train at 70 C
     make slow_ramp       # gain and offset after supply ramps of 100 us to 1 s
+
+The real-number model `model/radsil.sv` runs in Icarus Verilog, as the tests
+run it, and in Verilator, which the two model targets use for their long
+testbenches. Both read the same parameter file and draw the same noise.
+
+    make model_compare   # restore, start-up and overload testbenches at tt and slow_cold
+    make model_record    # ten-second ECG-like record on model/radsil_tt.params
+
+`model_compare` takes the parameters of each corner from the model bench of the
+sign-off (`signoff sim signoff/radsil.toml model`) and prints one table of the
+figures, the overload ones from `scripts/overload.py` as for the transistors.
 
 ## 6 Open items
 
