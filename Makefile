@@ -24,7 +24,7 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 .PHONY: all netlist layout pictures typical bench test check signoff clean \
         crossings cmrr_split overload_run offset_rwave slow_ramp datasheet plots \
-        model_params
+        model_params model_compare model_record
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -152,6 +152,36 @@ plots:
 	$(PYTHON) scripts/plots.py noise $(PLOT_RUNS) --out doc/curve_noise.png
 	$(PYTHON) scripts/plots.py restore $(PLOT_RUNS) --out doc/curve_restore.png
 	$(PYTHON) scripts/plots.py record $(RECORD) --out doc/curve_record.png
+
+# ============================================================================
+# Model
+# ============================================================================
+
+# The model's testbenches, built by Verilator, which runs them many times
+# faster than Icarus and prints the same figures.
+MODEL         := build/model
+MODEL_CORNERS := tt slow_cold
+VERILATOR     := verilator --binary --timing -O3 -j 1
+
+$(MODEL)/bin/radsil_%_tb: model/radsil_%_tb.sv model/radsil.sv
+	@mkdir -p $(MODEL)/bin $(MODEL)/verilator
+	$(VERILATOR) --Mdir $(MODEL)/verilator/$* -o $(CURDIR)/$@ model/radsil.sv $< \
+	    --top-module radsil_$*_tb > $(MODEL)/verilator/$*.log 2>&1 \
+	    || { tail -n 20 $(MODEL)/verilator/$*.log; exit 1; }
+
+# restore, start-up and overload testbenches on the parameters that the
+# model bench extracts at each corner, and one table of their figures
+model_compare: netlist $(MODEL)/bin/radsil_restore_tb $(MODEL)/bin/radsil_startup_tb \
+               $(MODEL)/bin/radsil_overload_tb
+	scripts/model_compare.sh $(MODEL_CORNERS)
+
+# the ten-second record on the committed typical parameters
+model_record: $(MODEL)/bin/radsil_record_tb
+	@test -s model/radsil_tt.params || { echo "model_record: model/radsil_tt.params is missing"; exit 1; }
+	@rm -rf $(MODEL)/record && mkdir -p $(MODEL)/record
+	cd $(MODEL)/record && $(CURDIR)/$(MODEL)/bin/radsil_record_tb \
+	    +radsil_params=$(CURDIR)/model/radsil_tt.params +verilator+quiet > figures.log 2>&1; \
+	    status=$$?; cat figures.log; exit $$status
 
 # ============================================================================
 # Tests
