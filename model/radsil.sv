@@ -289,56 +289,67 @@ module radsil #(
     // Element tables
     // ========================================================================
 
-    // Current into the element (A) and its slopes along VS and VOUT (S), from
-    // bilinear interpolation of asinh(I / 1 fA). VOUT is clamped to the table
-    // and VS extrapolated from the last two points.
+    // Level asinh(I / 1 fA) along VS on one VOUT row of a table, and its
+    // slope, extrapolated from the last two points beyond the row.
+    task automatic row_level(input bit side, input int row, input real vs,
+                             output real h, output real dh_vs);
+        int  columns, first_vs, column, base;
+        real vs_low, vs_step;
+
+        columns  = vs_count[side];
+        first_vs = vs_first[side];
+        column   = vs_cell[side];
+        while (column > 0 && vs < axis_vs[first_vs + column]) column--;
+        while (column < columns - 2 && vs >= axis_vs[first_vs + column + 1]) column++;
+        vs_cell[side] = column;
+
+        vs_low  = axis_vs[first_vs + column];
+        vs_step = axis_vs[first_vs + column + 1] - vs_low;
+        base    = level_first[side] + row * columns + column;
+        dh_vs   = (level[base + 1] - level[base]) / vs_step;
+        h       = level[base] + (vs - vs_low) * dh_vs;
+    endtask
+
+    // Current into the element (A) and its slopes along VS and VOUT (S). The
+    // current follows VS - VOUT far more than VOUT, so between two VOUT rows
+    // the level is interpolated at the same element voltage on each row, not
+    // at the same VS. Beyond the VOUT rows the nearest row stands, at the
+    // element voltage of the call.
     task automatic element(input bit side, input real vout, input real vs,
                            output real current, output real slope_vs, output real slope_vout);
-        int  rows, columns, row, column, first_vout, first_vs, base;
-        real clamped, vout_low, vs_low, vout_step, vs_step, along_vout, along_vs;
-        real h00, h01, h10, h11, h, dh_vs, dh_vout, exp_h;
+        int  rows, row, first_vout;
+        real clamped, vout_low, vout_high, along_vout;
+        real h_low, h_high, dh_low, dh_high, h, dh_vs, dh_vout, exp_h;
 
         rows       = vout_count[side];
-        columns    = vs_count[side];
         first_vout = vout_first[side];
-        first_vs   = vs_first[side];
 
         clamped = vout;
         if (clamped < axis_vout[first_vout]) clamped = axis_vout[first_vout];
         if (clamped > axis_vout[first_vout + rows - 1]) clamped = axis_vout[first_vout + rows - 1];
 
-        // cells from the last call
+        // VOUT rows from the last call
         row = vout_cell[side];
         while (row > 0 && clamped < axis_vout[first_vout + row]) row--;
         while (row < rows - 2 && clamped >= axis_vout[first_vout + row + 1]) row++;
-        column = vs_cell[side];
-        while (column > 0 && vs < axis_vs[first_vs + column]) column--;
-        while (column < columns - 2 && vs >= axis_vs[first_vs + column + 1]) column++;
         vout_cell[side] = row;
-        vs_cell[side]   = column;
 
         vout_low   = axis_vout[first_vout + row];
-        vout_step  = axis_vout[first_vout + row + 1] - vout_low;
-        vs_low     = axis_vs[first_vs + column];
-        vs_step    = axis_vs[first_vs + column + 1] - vs_low;
-        along_vout = (clamped - vout_low) / vout_step;
-        along_vs   = (vs - vs_low) / vs_step;
+        vout_high  = axis_vout[first_vout + row + 1];
+        along_vout = (clamped - vout_low) / (vout_high - vout_low);
 
-        base = level_first[side] + row * columns + column;
-        h00  = level[base];
-        h01  = level[base + 1];
-        h10  = level[base + columns];
-        h11  = level[base + columns + 1];
+        // same element voltage on both rows
+        row_level(side, row,     vs - vout + vout_low,  h_low,  dh_low);
+        row_level(side, row + 1, vs - vout + vout_high, h_high, dh_high);
 
-        // bilinear level and its slopes
-        dh_vs   = (1 - along_vout) * (h01 - h00) + along_vout * (h11 - h10);
-        h       = (1 - along_vout) * h00 + along_vout * h10 + along_vs * dh_vs;
-        dh_vout = clamped == vout ? ((1 - along_vs) * (h10 - h00) + along_vs * (h11 - h01)) / vout_step : 0.0;
+        h       = (1 - along_vout) * h_low + along_vout * h_high;
+        dh_vs   = (1 - along_vout) * dh_low + along_vout * dh_high;
+        dh_vout = clamped == vout ? (h_high - h_low) / (vout_high - vout_low) - dh_vs : -dh_vs;
 
         // I = 1 fA sinh(h)
         exp_h      = $exp(h);
         current    = FEMTOAMP * (exp_h - 1.0 / exp_h) / 2;
-        slope_vs   = FEMTOAMP * (exp_h + 1.0 / exp_h) / 2 * dh_vs / vs_step;
+        slope_vs   = FEMTOAMP * (exp_h + 1.0 / exp_h) / 2 * dh_vs;
         slope_vout = FEMTOAMP * (exp_h + 1.0 / exp_h) / 2 * dh_vout;
     endtask
 

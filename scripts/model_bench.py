@@ -21,7 +21,7 @@ MODEL   = ROOT / "model" / "radsil.sv"
 GAIN_TB = ROOT / "model" / "radsil_gain_tb.sv"
 WORKERS = 3
 VOCM    = 0.7
-TABLE_PARTS = 2
+TABLE_PARTS = 3
 
 # what each deck must leave in the run folder
 OUTPUTS = {
@@ -111,12 +111,13 @@ def simulate(name, folder, tokens, run=None, outputs=None):
 
 def vout_levels(low, high, vocm=VOCM):
     """Output levels of the element tables: the clipping levels rounded outwards to
-    1 mV, every 0.1 V within 0.3 V of VOCM, and every 0.3 V beyond."""
+    1 mV, every 0.05 V within 0.1 V of VOCM, every 0.1 V within 0.3 V, and every
+    0.3 V beyond."""
     low = math.floor(low * 1000) / 1000
     high = math.ceil(high * 1000) / 1000
     if not low < vocm < high:
         raise BenchError(f"clipping levels {low} V and {high} V do not enclose VOCM")
-    offsets = [0, 0.1, 0.2, 0.3] + [0.3 * k for k in range(2, 8)]
+    offsets = [0, 0.05, 0.1, 0.2, 0.3] + [0.3 * k for k in range(2, 8)]
     inner = sorted({round(vocm + sign * offset, 3) for offset in offsets for sign in (1, -1)})
     levels = [low] + [level for level in inner if low + 0.02 < level < high - 0.02] + [high]
     return levels

@@ -43,15 +43,27 @@ save out sum vamp#branch vamn#branch
 
 * EN high and the hold long over. The current in each ammeter flows from its
 * summing node into the element. The model bench fills in the output levels
-* and the file.
+* and the file. The steps are 5 mV around the levels near VOCM, where the
+* offsets decay through the curved part of the law near 0 V, and 20 mV
+* elsewhere. Every level gets the same points.
 foreach level MODEL_VOUT_LEVELS
   alter vout dc=$level
-  dc vsum 0 2.0 0.02
-  let vout_v = v(out)
-  let vs_v = v(sum)
-  let i_p = vamp#branch
-  let i_n = vamn#branch
-  wrdata MODEL_TABLE vout_v vs_v i_p i_n
+  foreach span 1 2 3
+    if $span eq 1
+      dc vsum 0 0.56 0.02
+    end
+    if $span eq 2
+      dc vsum 0.58 0.82 0.005
+    end
+    if $span eq 3
+      dc vsum 0.84 2.0 0.02
+    end
+    let vout_v = v(out)
+    let vs_v = v(sum)
+    let i_p = vamp#branch
+    let i_n = vamn#branch
+    wrdata MODEL_TABLE vout_v vs_v i_p i_n
+  end
 end
 .endc
 .end
