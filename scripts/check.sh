@@ -58,6 +58,19 @@ for config in signoff/*.toml; do
 done
 
 # ============================================================================
+# Model parameters of the product
+# ============================================================================
+
+# model/radsil_tt.params is what chip simulations read, so it must agree with
+# the parameters that the model bench of this run extracted at tt.
+if python3 scripts/model_defaults.py model/radsil_tt.params \
+        build/signoff/radsil/spec/model/tt/radsil.params; then
+    passed=$((passed + 1))
+else
+    failed=$((failed + 1))
+fi
+
+# ============================================================================
 # Open items
 # ============================================================================
 
