@@ -561,3 +561,76 @@ against each other (M1 to M6). Each was accepted; no limit was eased.
      - As L6.
      - As L6.
      - As L6.
+
+7 Review of the model-and-datasheet step
+========================================
+
+A review of this step read the specification, the plan, the landed design and
+the work items of this step and the one before it; it simulated nothing. Its
+cases are numbered N1 to N5 here (M1 to M5 in that review's own table). Each
+was accepted and the work item changed; no limit was eased. The figures come
+from ``signoff sim signoff/radsil.toml model`` at tt, slow_cold and fast_hot on
+revision 00d5b1d (core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - One feedback capacitor drawn as two units moves the transistor gain
+       to about 36.4 dB, and a model that takes its gain from the patched
+       network moves with it, so the model row alone cannot catch it.
+     - Blocks the model fault.
+     - Project row model_gain on the model's own gain from its block
+       parameters. The extraction takes each half on its own and accepts
+       unequal halves.
+     - The [[fault]] tests/faults/cf_two_units.patch, aimed at
+       spec:model_gain. On the patched copy at tt the model gave 36.447 dB
+       and the channel 36.444 dB.
+     - Caught.
+   * - N2
+     - The OTA costs only about 0.2 dB of the 40 dB, so a model with no
+       loop-gain term passes the 0.3 dB row.
+     - Erodes margin.
+     - Loop gain from the loaded open-loop OTA bench at 100 Hz times the
+       feedback factor from the capacitor network and the OTA's input
+       capacitance, compared with the channel's Tian loop gain in the same
+       command.
+     - Project row model_loop_gain (at most 1 dB): 0.008, 0.011 and
+       0.011 dB at tt, slow_cold and fast_hot.
+     - Met.
+   * - N3
+     - The restore bench pulls EN low 2 ms after the step, so the model's
+       recovery without EN is never compared.
+     - Erodes margin.
+     - The summing nodes are states of the model, discharged through the
+       elements' current against voltage from the pseudo-resistor block,
+       with the loop open while an output is clipped.
+     - ``make model_compare`` against ``make overload_run`` at tt and
+       slow_cold (Radsil sweeps, section 6).
+     - Recorded, with the differences stated.
+   * - N4
+     - The model had no supply input, so the hold after power-up and after
+       a dip was missing from chip simulations.
+     - Erodes margin.
+     - A real VDD input. The timers empty below v_live, the supply at which
+       the pseudo-resistor block's timers empty, and the hold is t_hold from
+       its transient.
+     - ``make model_compare``: the model's release 24.18 ms after the
+       supply ramp at tt against 24.20 ms in the startup bench.
+     - Recorded.
+   * - N5
+     - signoff labels a channel figure "schematic" whenever a listed cell
+       has no layout, so a datasheet built from its table would call every
+       figure schematic.
+     - Minor.
+     - scripts/datasheet.py takes each figure's source from the layout keys
+       and the cells that the row's bench holds.
+     - tests/test_datasheet.py.
+     - Met.

@@ -333,3 +333,41 @@ overload_run      4 transients of 20 s                               4.1 min
 offset_rwave      3 corners of two 11 s transients                   17 s
 slow_ramp         4 corners of 3 ramps                               110 s
 ================  =================================================  ========
+
+6 Model against the transistors
+===============================
+
+``make model_compare`` runs the model's restore, start-up and overload
+testbenches, which copy the stimulus of the restore, startup and overload
+benches, on the parameters that the model bench extracted at tt and
+slow_cold, on revision 9c580cb. The transistor figures come from ``make
+overload_run`` on the same revision (core extracted), from the startup bench
+at tt on revision 18d36bd, and from the restore bench of the curve runs on
+revision 8028c15 (Radsil datasheet, section 5).
+
+=========================  =========  ===========  =========  ===========
+Figure                     Model tt   Transistors  Model      Transistors
+                                      tt           slow_cold  slow_cold
+=========================  =========  ===========  =========  ===========
+restore gain_db            39.938     39.928       39.939     39.929
+restore vos_out_mv         0.0087     0.0159       0.0055     0.0099
+startup release_ms         24.18      24.20        25.00      not run
+settle_s, no pulse         0.55       0.55         0.50       0.30
+settle_s, pulse            0.15       0.15         0.15       0.15
+release_ratio, no pulse    -101.0     -27.6        -104.2     67.8
+tau_s, no pulse            18.3       19.2         28.4       50.5
+tau_s, pulse               18.3       19.4         28.2       43.4
+vos_end_mv, no pulse       8.13       2.00         27.14      37.17
+vos_end_mv, pulse          16.36      4.78         15.78      -10.80
+=========================  =========  ===========  =========  ===========
+
+The gain after the restore, the release after a supply ramp and the time
+until the gain recovers from the step agree, except the recovery without a
+pulse at slow_cold (0.50 s against 0.30 s). The model releases the elements
+at once at the end of the hold, while the transistors raise the gate line over
+a few milliseconds, so a signal running through the release is sampled with
+another weight and sign (release_ratio), and the offsets at 20 s differ
+accordingly. The decay of the offset follows the element tables within 5% at
+tt and is 35 to 44% faster than the transistors at slow_cold, where the
+element's law is most curved near 0 V between the table's 5 mV points. These
+differences are known limits of the model and are stated in the datasheet.
