@@ -241,9 +241,9 @@ figures, the overload ones from `scripts/overload.py` as for the transistors.
 
 ## 6 Open items
 
-`signoff/pending` lists what is not built or not met: the real-number model
-with its ten-second record and its agreement row, the datasheet's model section
-and the curve of the record, and the planted fault that moves a model figure.
+`signoff/pending` lists what is not built or not met. It is empty: every row of
+the specification, every planted fault and every part of the plan is built,
+and every row is met.
 
 ## 7 Documents
 
