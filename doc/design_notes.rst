@@ -314,3 +314,28 @@ again through the width binning of the model. It is drawn as one finger.
 A layout script that stopped on a Tcl error left Magic's exit status at 0, so
 an old GDS could pass the make rule. The rule removes the GDS first and fails
 on an error line in Magic's log.
+
+6 Model
+=======
+
+6.1 Model loop gain 2 dB above Tian's
+-------------------------------------
+The OTA's open-loop gain at 100 Hz times CF over CIN, CF and the OTA's input
+capacitance with its outputs held (12.65 pF at tt) gave 45.1 dB, against the
+channel's Tian loop gain of 43.1 dB. About 0.6 fF of the extracted OTA's own
+coupling from each output to the opposite input gate, multiplied by its gain,
+adds 13 pF of Miller capacitance at the summing node while the outputs move.
+The model bench takes the input capacitance in the loaded open loop (25.9 pF)
+for the loop gain, and the model carries the coupling as its own capacitor, so
+the two agree within 0.011 dB at every corner (model bench on revision
+00d5b1d, core extracted).
+
+6.2 Offset decay 20% fast in the model
+--------------------------------------
+The element tables had 20 mV steps in VS and were interpolated at the same VS
+between output levels 0.1 V apart, across which the current changes by orders
+of magnitude. The offset after a release decayed with 14.7 s at tt against
+18 to 19 s on transistors (make model_compare). The tables now have 5 mV steps
+from 0.58 V to 0.82 V and levels every 0.05 V near VOCM, and are interpolated at
+equal element voltage, which gives 18.3 s at tt (make model_compare on
+revision 9c580cb). At slow_cold the model still decays 35 to 44% faster.
