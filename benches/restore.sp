@@ -22,14 +22,15 @@ vsinn  sinn  0  sin(0.8 -0.5m 100 40m)
 .control
 set num_threads=1
 save outp outn srcp srcn en
-tran 20u 70m 0 20u
+tran 20u 103m 0 20u
 
 * record for the datasheet
 set wr_singlescale
 set wr_vecnames
 wrdata restore.txt v(srcp) v(srcn) v(en) v(outp) v(outn)
 
-* over the last two periods, long after the hold
+* the two periods that end 100 ms after EN rises, while the soft release
+* still runs
 let wt = 2 * pi * 100 * time
 let out_diff = v(outp) - v(outn)
 let in_diff = v(srcp) - v(srcn)
@@ -37,11 +38,11 @@ let out_sin = out_diff * sin(wt)
 let out_cos = out_diff * cos(wt)
 let in_sin = in_diff * sin(wt)
 let in_cos = in_diff * cos(wt)
-meas tran out_s integ out_sin from=50m to=70m
-meas tran out_c integ out_cos from=50m to=70m
-meas tran in_s integ in_sin from=50m to=70m
-meas tran in_c integ in_cos from=50m to=70m
-meas tran out_dc avg out_diff from=50m to=70m
+meas tran out_s integ out_sin from=83m to=103m
+meas tran out_c integ out_cos from=83m to=103m
+meas tran in_s integ in_sin from=83m to=103m
+meas tran in_c integ in_cos from=83m to=103m
+meas tran out_dc avg out_diff from=83m to=103m
 let gain_db = db(sqrt(out_s^2 + out_c^2) / sqrt(in_s^2 + in_c^2))
 let vos_out_mv = abs(out_dc) * 1000
 print gain_db vos_out_mv
