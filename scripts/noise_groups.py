@@ -28,6 +28,7 @@ GROUPS = [
     ("cmfb",      r"\.xcmfb\."),
     ("pseudores", r"\.xpr\."),
     ("bias",      r"\.xbias\."),
+    ("probe",     r"^\w+\.xs(bias|ide|lota|lcmfb)\."),
 ]
 
 # Groups that a row judges. Renumbered device names would leave such a group

@@ -154,3 +154,12 @@ def test_required_groups_are_the_rows_of_the_configuration():
     judged = {match.group(1) for figure in rows
               if (match := re.fullmatch(r"noise\.noise_(\w+)_uvrms", figure))}
     assert judged == set(noise_groups.REQUIRED)
+
+
+def test_probe_block_is_its_own_group_not_the_channels():
+    probe = "inoise_total.m.xside.xme1pa.msky130_fd_pr__pfet_01v8_lvt"
+    channel = "inoise_total.m.xdut.xloop.xpr.xme1pa.msky130_fd_pr__pfet_01v8_lvt"
+    text = dump([("inoise_total", 5e-6), (probe, 3e-6), (channel, 4e-6)])
+    grouped = noise_groups.summarise(text)
+    assert grouped["probe"] == pytest.approx(3e-6, rel=1e-6)
+    assert grouped["pseudores"] == pytest.approx(4e-6, rel=1e-6)
