@@ -32,11 +32,13 @@ vsinn  sinn  0  sin(0.8 -0.5m 100 75m)
 .csparam vsupply={vdd}
 .csparam dip_start={dipstart}
 .csparam dip_end={dipend}
+.csparam win_start={dipend + 80m}
+.csparam win_stop={dipend + 100m}
 
 .control
 set num_threads=1
 save outp outn srcp srcn xdut.xloop.xpr.rst
-tran 20u 105m 0 20u uic
+tran 20u 140m 0 20u uic
 
 * the hold after the dip: RST high again, then its release. RST rises
 * during the dip itself, once the detector has emptied the timers.
@@ -46,7 +48,8 @@ meas tran t_release when v(xdut.xloop.xpr.rst)=$&half fall=1 from=$&dip_end
 let hold_ms = (t_release - dip_end) * 1000
 let rearm_ms = (t_rearm - dip_start) * 1000
 
-* 100 Hz gain and output offset over the last two periods
+* 100 Hz gain and output offset over the two periods that end 100 ms after
+* the supply returns, while the soft release may still run
 let wt = 2 * pi * 100 * time
 let out_diff = v(outp) - v(outn)
 let in_diff = v(srcp) - v(srcn)
@@ -54,11 +57,11 @@ let out_sin = out_diff * sin(wt)
 let out_cos = out_diff * cos(wt)
 let in_sin = in_diff * sin(wt)
 let in_cos = in_diff * cos(wt)
-meas tran out_s integ out_sin from=85m to=105m
-meas tran out_c integ out_cos from=85m to=105m
-meas tran in_s integ in_sin from=85m to=105m
-meas tran in_c integ in_cos from=85m to=105m
-meas tran out_dc avg out_diff from=85m to=105m
+meas tran out_s integ out_sin from=$&win_start to=$&win_stop
+meas tran out_c integ out_cos from=$&win_start to=$&win_stop
+meas tran in_s integ in_sin from=$&win_start to=$&win_stop
+meas tran in_c integ in_cos from=$&win_start to=$&win_stop
+meas tran out_dc avg out_diff from=$&win_start to=$&win_stop
 let gain_db = db(sqrt(out_s^2 + out_c^2) / sqrt(in_s^2 + in_c^2))
 let vos_out_mv = abs(out_dc) * 1000
 print hold_ms rearm_ms gain_db vos_out_mv
