@@ -110,20 +110,43 @@ def test_cmrr_worse_common_mode(tmp_path):
     assert figures["cmrr_db"] == pytest.approx(20 * math.log10(bandpass(50) / 0.1), abs=0.05)
 
 
-def test_noise_of_the_sources_alone(tmp_path):
-    # the stand-in is noiseless, so only the two 10 kohm electrodes remain
-    figures = run_bench(tmp_path, "noise")
-    kelvin = 300.15
-    expected = math.sqrt(4 * 1.380649e-23 * kelvin * 20e3 * (500 - 1))
-    assert figures["vn_in_uvrms"] == pytest.approx(expected * 1e6, rel=0.01)
+def run_noise(tmp_path, params=""):
+    standin = "".join((STANDINS / name).read_text() for name in ("channel.spice", "loop.spice", "probe.spice"))
+    return dict(simulate(prepare(tmp_path, "noise", standin, ".param cin=40p\n" + params)))
+
+
+def element_noise(rpr, cin, kelvin=300.15):
+    # both halves' 4kT/RPR through CIN, integrated from 1 Hz to 500 Hz
+    return math.sqrt(4 * 1.380649e-23 * kelvin * 2 / rpr * (1 - 1 / 500) / (4 * math.pi**2 * cin**2))
+
+
+SOURCES = math.sqrt(4 * 1.380649e-23 * 300.15 * 20e3 * (500 - 1))
+
+
+def test_noise_of_the_sources_and_elements(tmp_path):
+    # the stand-in is noiseless but for the two 10 kohm electrodes
+    figures = run_noise(tmp_path)
+    assert figures["rpr_ohm"] == pytest.approx(1e12, rel=1e-3)
+    assert figures["cin_pf"] == pytest.approx(40, rel=1e-3)
+    assert figures["vn_kit_uvrms"] == pytest.approx(SOURCES * 1e6, rel=0.01)
+    assert figures["vn_elements_uvrms"] == pytest.approx(element_noise(1e12, 40e-12) * 1e6, rel=0.01)
+    assert figures["vn_in_uvrms"] == pytest.approx(math.hypot(SOURCES, element_noise(1e12, 40e-12)) * 1e6, rel=0.01)
+
+
+def test_noise_elements_scale_with_rpr_and_cin(tmp_path):
+    figures = run_noise(tmp_path, ".param rpr=4e12 cin=20p")
+    assert figures["rpr_ohm"] == pytest.approx(4e12, rel=1e-3)
+    assert figures["vn_elements_uvrms"] == pytest.approx(element_noise(4e12, 20e-12) * 1e6, rel=0.01)
 
 
 def test_noise_writes_its_density(tmp_path):
-    run_bench(tmp_path, "noise")
+    run_noise(tmp_path)
     curve = read_curve(tmp_path / "benches" / "noise_curve.txt", ["frequency", "inoise_spectrum"])
-    density = math.sqrt(4 * 1.380649e-23 * 300.15 * 20e3)
-    assert curve[0, 0] == pytest.approx(1) and curve[-1, 0] == pytest.approx(500)
-    assert curve[:, 1] == pytest.approx(density, rel=0.01)
+    frequency = curve[:, 0]
+    sources = 4 * 1.380649e-23 * 300.15 * 20e3
+    elements = 4 * 1.380649e-23 * 300.15 * 2e-12 / (2 * np.pi * frequency * 40e-12) ** 2
+    assert frequency[0] == pytest.approx(1) and frequency[-1] == pytest.approx(500)
+    assert curve[:, 1] == pytest.approx(np.sqrt(sources + elements), rel=0.01)
 
 
 def loop_margin(gain, pole1, pole2):
@@ -193,6 +216,43 @@ def test_dip_without_a_new_hold_prints_no_hold(tmp_path):
     assert "rearm_ms" not in figures
 
 
+def test_detector_trips_both_ways(tmp_path):
+    figures = run_bench(tmp_path, "detector", ".param vfall=1.3 vrise=1.42")
+    assert figures["trip_v"] == pytest.approx(1.3, abs=0.003)
+    assert figures["rise_v"] == pytest.approx(1.42, abs=0.003)
+    assert figures["hysteresis_mv"] == pytest.approx(120, abs=5)
+
+
+def test_detector_other_trips(tmp_path):
+    figures = run_bench(tmp_path, "detector", ".param vfall=1.15 vrise=1.2")
+    assert figures["trip_v"] == pytest.approx(1.15, abs=0.003)
+    assert figures["hysteresis_mv"] == pytest.approx(50, abs=5)
+
+
+def test_detector_without_a_trip_prints_none(tmp_path):
+    figures = run_bench(tmp_path, "detector")
+    assert "trip_v" not in figures
+
+
+def test_ripple_without_restores(tmp_path):
+    figures = run_bench(tmp_path, "ripple", ".param thold=10m vfall=1.4 vrise=1.45")
+    assert figures["restores"] == 0
+    assert figures["ripple_min"] == pytest.approx(1.775, abs=0.002)
+    assert figures["droop_min"] == pytest.approx(1.7, abs=0.002)
+
+
+def test_ripple_droop_restores_once(tmp_path):
+    # the bench's droop takes the supply from 1.8 V to 1.7 V
+    figures = run_bench(tmp_path, "ripple", ".param thold=10m vfall=1.72 vrise=1.75")
+    assert figures["restores"] == 1
+
+
+def test_ripple_counts_each_cycle(tmp_path):
+    # ten cycles reach 1.775 V, under the trip, and the droop one more
+    figures = run_bench(tmp_path, "ripple", ".param thold=10m vfall=1.78 vrise=1.78")
+    assert figures["restores"] == 11
+
+
 def test_restore_gain_and_offset(tmp_path):
     # a corner at 50 Hz lets the step die out before the last two periods
     figures = run_bench(tmp_path, "restore", ".param flow=50 vos=-7m")
@@ -211,8 +271,10 @@ def test_restore_writes_its_record(tmp_path):
     assert (inp - inn)[after] == pytest.approx(0.4, abs=1e-6)
     low = time[enable < 0.9]
     assert low[0] == pytest.approx(3e-3, abs=2e-5) and low[-1] == pytest.approx(3.01e-3, abs=2e-5)
-    # the stand-in's offset is OUTP - OUTN = -7 mV, so the sign of each output shows
-    assert np.mean((outp - outn)[(time > 50e-3)]) == pytest.approx(-7e-3, abs=0.5e-3)
+    # the stand-in's offset is OUTP - OUTN = -7 mV, so the sign of each output
+    # shows; the mean is over the last five periods of the sine
+    last = (time > 53e-3) & (time <= 103e-3)
+    assert np.mean((outp - outn)[last]) == pytest.approx(-7e-3, abs=0.5e-3)
 
 
 def run_startup(tmp_path, params=""):

@@ -5,12 +5,18 @@
 * FHIGH, common-mode gain GCM at every frequency above FLOW, and a fixed
 * differential output offset VOS. It draws VDD / RSUPPLY from the supply.
 * Its resistors are noiseless. The restore line xloop.xpr.rst is high for
-* THOLD after the start and again for THOLD from TREARM.
+* THOLD after the start and again for THOLD from TREARM, and while the
+* detector line xloop.xpr.live is low: below VFALL while the supply falls,
+* below VRISE otherwise.
 
-.param gain=100 flow=0.3 fhigh=20k gcm=0.01 vos=5m rsupply=36k
-.param thold=20m trearm=1
+.param gain=100 flow=0.3 fhigh=20k gcm=0.01 vos=5m rsupply=36k cin=0.1p
+.param thold=20m trearm=1 vfall=-1 vrise=-1
 
 .subckt radsil elp eln outp outn vocm en vdd vss
+* input capacitance, to a still node
+cinp  elp  0  {cin}
+cinn  eln  0  {cin}
+
 * differential path
 edif  dif  0  elp eln  1
 chpd  dif  hpd  1u
@@ -39,5 +45,7 @@ xpr   vdd  radsil_standin_hold
 .ends radsil_standin_loop
 
 .subckt radsil_standin_hold vdd
-brst  rst  0  v = (time < thold || (time > trearm && time < trearm + thold)) ? v(vdd) : 0
+blive live 0  v = v(vdd) > (ddt(v(vdd)) < 0 ? vfall : vrise) ? v(vdd) : 0
+brst  rst  0  v = (time < thold || (time > trearm && time < trearm + thold)
++                 || v(live) < v(vdd) / 2) ? v(vdd) : 0
 .ends radsil_standin_hold
