@@ -648,8 +648,6 @@ foreach {name w l} {xmns_1 2 16 xmns_2 2 16 xmns_3 2 16 xmnx 1 16 xmnk 2 16 \
 stackties [lrange $stack 0 5]
 stackties [lrange $stack 6 7]
 
-# tracks across the block under the sinks
-
 # gate line, the diode's drain and the nbias track
 m2 $xStack [gatey xmns_1 1] $xStack $yNbias
 via2 $xStack $yNbias
@@ -674,7 +672,7 @@ drop xmnst 1 $xGst $yGst
 
 # replica diode on gref, sources and well on vocm, with the gst diode
 mos xmr  $lvt 10 2 12 $xRep $yRep
-mos xmrs $lvt 2 2 1 40.5 -83.7
+mos xmrs $lvt 4 2 1 40.5 -84.7
 mos xmnc $nch 10 1 10 28.5 -87.7
 rect nwell 38.52 -81.8 42.48 -80.5
 
