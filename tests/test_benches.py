@@ -375,3 +375,92 @@ def test_ota_loaded_gain(tmp_path, params, rload):
     assert figures["ugf_hz"] == pytest.approx(gm / (2 * math.pi * load), rel=0.02)
     assert figures["idd_ua"] == pytest.approx(1.8 / 180e3 * 1e6, rel=1e-3)
     assert not any(name.startswith("margin_") for name in figures)
+
+
+# ============================================================================
+# Pulse, distortion and restore with a signal
+# ============================================================================
+
+# The stand-in starts from rest under the benches' power-up, so its filters
+# are set to their settled state, its common-mode path is left out and its
+# second hold is put beyond the runs.
+SETTLED = ".param gcm=0 trearm=100\n.ic v(xdut.dif)=0.2 v(xdut.hpd)=0\n"
+
+# the pulse's 1 ms edges and 39 ms top, squared and integrated
+PULSE_SQUARE_S = 0.039 + 2 * 1e-3 / 3
+
+
+def highpass_shift_mv(amp):
+    """Mean output of the stand-in's high-pass 0.5 s to 0.95 s after the pulse starts."""
+    tau = 1 / (2 * math.pi * FLOW)
+    s = np.linspace(1.0, 1.041, 41001)
+    x = np.interp(s, [1.0, 1.001, 1.040, 1.041], [0, amp, amp, 0])
+    held = np.trapezoid(x * np.exp((s - 1.041) / tau), s) / tau
+    mean = -held * tau / 0.45 * (math.exp(-(1.5 - 1.041) / tau) - math.exp(-(1.95 - 1.041) / tau))
+    return GAIN * mean * 1e3
+
+
+@pytest.mark.parametrize("rect", [3361.0, -3361.0])
+def test_pulse_keeps_the_rectified_share_alone(tmp_path, rect):
+    figures = run_bench(tmp_path, "pulse", SETTLED + f".param rect={rect}")
+    full, tenth = rect * PULSE_SQUARE_S * 5e-3 ** 2 * 1e3, rect * PULSE_SQUARE_S * 0.5e-3 ** 2 * 1e3
+    assert figures["shift_mv"] == pytest.approx(highpass_shift_mv(5e-3) + full, rel=0.01)
+    assert figures["linear_mv"] == pytest.approx(10 * (highpass_shift_mv(0.5e-3) + tenth), rel=0.01)
+    assert figures["nonlinear_mv"] == pytest.approx(abs(full - 10 * tenth), rel=0.01)
+    assert figures["null_mv"] < 1e-3
+
+
+def test_pulse_of_a_linear_channel_shows_no_shift(tmp_path):
+    figures = run_bench(tmp_path, "pulse", SETTLED)
+    assert figures["nonlinear_mv"] < 1e-3
+    assert figures["pulse_out_mv"] == pytest.approx(500 * 0.97, rel=0.03)
+
+
+def test_pulse_with_a_late_hold_is_void(tmp_path):
+    figures = run_bench(tmp_path, "pulse", SETTLED + ".param trearm=1.2")
+    assert figures["nonlinear_mv"] == 1e6
+
+
+# the stand-in's first high-pass at 0.01 Hz leaves the 2.5 mV amplitude whole
+THD_Y = 2.5e-3
+
+
+@pytest.mark.parametrize("params, expected_pct", [
+    (".param flow=0.01 a2=4", 4 * THD_Y / 2 * 100),
+    (".param flow=0.01 a3=320", 320 * THD_Y ** 2 / 4 / (1 + 3 * 320 * THD_Y ** 2 / 4) * 100),
+])
+def test_thd_of_a_known_distortion(tmp_path, params, expected_pct):
+    figures = run_bench(tmp_path, "thd", SETTLED + params)
+    for frequency in ("1hz", "10hz"):
+        assert figures[f"thd_{frequency}_pct"] == pytest.approx(expected_pct, rel=0.02)
+        assert figures[f"out_{frequency}_mv"] == pytest.approx(GAIN * THD_Y * 1e3, rel=0.01)
+        assert figures[f"null_{frequency}_pct"] < 1e-4
+        assert figures[f"mid_{frequency}_pct"] < expected_pct / 20
+
+
+def test_thd_of_a_linear_channel_is_at_the_floor(tmp_path):
+    figures = run_bench(tmp_path, "thd", SETTLED + ".param flow=0.01")
+    assert figures["thd_1hz_pct"] < 1e-3
+    assert figures["thd_10hz_pct"] < 1e-3
+
+
+@pytest.mark.parametrize("vos", [-7e-3, 3e-3])
+def test_release_offset_over_whole_periods(tmp_path, vos):
+    figures = run_bench(tmp_path, "release", SETTLED + f".param flow=0.01 vos={vos}")
+    assert figures["vos_out_mv"] == pytest.approx(abs(vos) * 1e3, abs=0.02)
+    assert figures["null_mv"] == pytest.approx(abs(vos) * 1e3, abs=0.02)
+
+
+def test_release_hold_after_en(tmp_path):
+    # EN rises at 0.61 s and the stand-in holds 5 ms from there, in the run
+    # without the pulse too, which voids the figure
+    figures = run_bench(tmp_path, "release", SETTLED + ".param flow=0.01 trearm=0.61 thold=5m")
+    assert figures["hold_ms"] == pytest.approx(5.0, abs=0.2)
+    assert figures["vos_out_mv"] == 1e6
+
+
+def test_thd_with_a_hold_under_the_sine_is_void(tmp_path):
+    # a second hold at 2 s falls in the 1 Hz run alone, which ends at 5.5 s
+    figures = run_bench(tmp_path, "thd", SETTLED + ".param flow=0.01 a2=4 trearm=2")
+    assert figures["thd_1hz_pct"] == 1e6
+    assert figures["thd_10hz_pct"] == pytest.approx(0.5, rel=0.02)

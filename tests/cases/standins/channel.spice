@@ -3,11 +3,15 @@
 * ----------------------------------------------------------------------------
 * Differential gain GAIN with one high-pass pole FLOW and one low-pass pole
 * FHIGH, common-mode gain GCM at every frequency above FLOW, and a fixed
-* differential output offset VOS. It draws VDD / RSUPPLY from the supply.
+* differential output offset VOS. The filtered input y is distorted as
+* y + A2 y^2 + A3 y^3, and RECT adds the running integral of the square of
+* the differential input above its 200 mV of DC. It draws VDD / RSUPPLY
+* from the supply.
 * Its resistors are noiseless. The restore line xloop.xpr.rst is high for
 * THOLD after the start and again for THOLD from TREARM.
 
 .param gain=100 flow=0.3 fhigh=20k gcm=0.01 vos=5m rsupply=36k
+.param a2=0 a3=0 rect=0
 .param thold=20m trearm=1
 
 .subckt radsil elp eln outp outn vocm en vdd vss
@@ -24,14 +28,20 @@ bcm   cm   0  v = (v(elp) + v(eln)) / 2
 chpc  cm   hpc  1u
 rhpc  hpc  0    {1 / (6.283185307 * flow * 1u)}  noisy=0
 
+* rectification
+bsq   0    acc  i = (v(elp) - v(eln) - 0.2)^2
+cacc  acc  0    1
+racc  acc  0    1e15  noisy=0
+
 * supply
 rsup  vdd  vss  {rsupply}  noisy=0
 
 * restore line
 xloop vdd  radsil_standin_loop
 
-bp    outp 0  v = v(vocm) + (gain * v(lpd) + vos) / 2 + gcm * v(hpc) / 2
-bn    outn 0  v = v(vocm) - (gain * v(lpd) + vos) / 2 - gcm * v(hpc) / 2
+bdis  dis  0  v = v(lpd) + a2 * v(lpd)^2 + a3 * v(lpd)^3
+bp    outp 0  v = v(vocm) + (gain * v(dis) + vos + rect * v(acc)) / 2 + gcm * v(hpc) / 2
+bn    outn 0  v = v(vocm) - (gain * v(dis) + vos + rect * v(acc)) / 2 - gcm * v(hpc) / 2
 .ends radsil
 
 .subckt radsil_standin_loop vdd
