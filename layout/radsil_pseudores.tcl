@@ -738,7 +738,8 @@ foreach net {tbias rbias vr vt vtb done rst en enb live senseb sense rd1 rd2 gst
 set yN [expr {$y - 0.3}]
 
 # pfet row, every ring on vdd
-set x -44.0
+set x -48.23
+set x [prow xmpvt $pch 1 2 1 $x]
 set x [prow xmpt1 $pch 8 2 1 $x]
 set xChain [expr {$x + 8.715}]
 set x [expr {$x + 17.93}]
@@ -810,10 +811,12 @@ m2 [ringx xmprd -1] [expr {$yP + 2.5}] [ringx xmprd 1] [expr {$yP + 2.5}]
 to rbias [expr {[geom xmprd cx] + 0.645}] [gatey xmprd -1] h
 
 # logic pfets
-foreach name {xmip2 xmip3 xmip4 xmip1 xmpi2 xmpi1 xmph} { tie $name 0 }
+foreach name {xmpvt xmip2 xmip3 xmip4 xmip1 xmpi2 xmpi1 xmph} { tie $name 0 }
 foreach name {xmip5 xmip1l} { tie $name 1 }
 tostrip vtb xmip2 1
 to vt [geom xmip2 cx] [gatey xmip2 -1] h
+tostrip vt xmpvt 1
+to vtb [geom xmpvt cx] [gatey xmpvt -1] h
 tostrip done xmip3 1
 to vtb [geom xmip3 cx] [gatey xmip3 -1] h
 foreach {a b net} {xmip4 xmip5 rst xmip1 xmip1l enb} {
@@ -834,11 +837,11 @@ to sense [geom xmpi1 cx] [gatey xmpi1 -1] h
 tostrip sense xmph 1
 to vss [geom xmph cx] [gatey xmph -1] h
 
-set prow {xmpt1 xmpt5 xmip2 xmip3 xmip4 xmip5 xmip1 xmip1l xmpi2 xmpi1 xmph xmprd xmir2}
+set prow {xmpvt xmpt1 xmpt5 xmip2 xmip3 xmip4 xmip5 xmip1 xmip1l xmpi2 xmpi1 xmph xmprd xmir2}
 foreach left [lrange $prow 0 end-1] right [lrange $prow 1 end] {
     bridge $left $right [expr {$yT + 0.8}] [expr {$yT + 1.3}]
 }
-rect nwell -44.265 [expr {$yT - 0.265}] [expr {$xRowEnd + 0.265}] [expr {$yT + 11.925}]
+rect nwell -48.495 [expr {$yT - 0.265}] [expr {$xRowEnd + 0.265}] [expr {$yT + 11.925}]
 
 # nfet row
 set x -39.0
