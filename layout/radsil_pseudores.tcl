@@ -358,8 +358,8 @@ foreach {half s out sum} {p -1 outn sp n 1 outp sn} {
         set fol xmf$k$half
         set sw xmnr$k$half
         set yr [stagey $j r]
-        mos $eb $lvt 0.42 20 1 $xe [stagey $j b]
-        mos $ea $lvt 0.42 20 1 $xe [stagey $j a]
+        mos $eb $lvt 0.42 10 1 $xe [stagey $j b]
+        mos $ea $lvt 0.42 10 1 $xe [stagey $j a]
         mos $dio $lvt 0.42 20 1 $xe $yr
         mos $fol $lvt 1 2 1 [expr {$xe - $s * 12.93}] $yr
         mos $sw $nch 0.42 0.5 1 [expr {$xe + $s * 12.68}] $yr
