@@ -908,7 +908,7 @@ down vss $x [geom xmf0 cy]
 
 resistor xrd1 50 40 -34.575 [expr {$yB - 27.645}]
 resistor xrd2 50 20 -8.525 [expr {$yB - 27.645}]
-resistor xrl 42.5 20 9.225 [expr {$yB - 23.895}]
+resistor xrl 50 20 9.225 [expr {$yB - 27.645}]
 mos xmcf $nch 20 20 1 29.065 [expr {$yB - 10.785}]
 tie xmcf 0
 tie xmcf 1
