@@ -11,7 +11,9 @@ ratio of 100, which sets a gain of 40 dB, and electrode DC never reaches the
 output. The OTA's input pair is a large, long-channel pfet_01v8_lvt pair in
 weak inversion. A differential-difference pair (the CMFB) holds the output
 common mode at VOCM. Pfet pseudo-resistors across the feedback capacitors set
-the DC level of the summing nodes and place the lower corner below 1 Hz. A
+the DC level of the summing nodes and place the lower corner below 1 Hz. Each
+is a chain of six balanced pairs whose current is odd in the voltage across
+it, so a unipolar R wave leaves no baseline of its own. A
 PTAT bias from pnp_05v5 and res_high_po, switched by EN, feeds every block.
 The channel contains no trim and no clock.
 
@@ -51,8 +53,9 @@ outp  output     Positive output. OUTP - OUTN = +100 (ELP - ELN) in the passband
 outn  output     Negative output, with its common mode held at VOCM.
 vocm  input      Output common-mode reference. It also feeds the replica of
                  the pseudo-resistors' gate bias.
-en    input      Enable, active high. Low stops the bias and the OTA and ties
-                 each summing node to its output (the restore).
+en    input      Enable, active high. Low stops the bias, the OTA and the
+                 supply detector and ties each summing node to its output
+                 (the restore).
 vdd   supply     Supply of every block.
 vss   supply     Ground and substrate.
 ====  =========  ================================================================
@@ -95,7 +98,7 @@ fast_hot   ff       1.98        70               low
 =========
 
 Every figure of this section comes from one ``signoff run`` of each of the
-three sign-off configurations on revision 9c580cb, in ``.ci/run`` on a clean
+sign-off configurations on revision 46b7665, in ``.ci/run`` on a clean
 clone. Each configuration ended SIGNOFF PASS.
 
 The Limit column gives the specification's limit for the locked rows (noise
@@ -121,30 +124,26 @@ that they read.
 5 Curves
 ========
 
-The curves come from three runs of the command below, one for each corner
-(CORNER), on revision 8028c15 with the core extracted as in section 4.
+The curves come from the benches' own outputs in the sign-off run of
+section 4, drawn by ``make plots`` with ``PLOT_RUNS`` set to that run's folder
+of signoff/radsil.toml. That target also draws the model's record of
+section 8.
 
-::
-
-    signoff sim signoff/radsil.toml ac noise restore --corner CORNER --samples 0 \
-        -j 1 --out build/curves/CORNER
-
-Their figures agree with those of section 4 at every corner. The pictures
-are drawn by ``make plots`` with ``PLOT_RUNS`` set to the three run folders.
-That target also draws the model's record of section 8.
-
-The gain from the electrodes to the differential output is 39.92 dB to
-39.93 dB at 100 Hz over the corners. The lower -3 dB corner is 0.0033 Hz to
-0.16 Hz and the upper one 43.8 kHz to 62.8 kHz.
+The gain from the electrodes to the differential output is 39.93 dB to
+39.94 dB at 100 Hz over the corners. The lower -3 dB corner is 0.020 Hz to
+0.062 Hz and the upper one 44.7 kHz to 64.2 kHz.
 
 .. figure:: curve_gain.png
 
    Gain against frequency at tt, slow_cold and fast_hot (ac bench).
 
 The input-referred noise density falls with flicker noise over the whole
-band. At tt it is 325 nV/sqrt(Hz) at 1 Hz, 51 nV/sqrt(Hz) at 100 Hz and
-33 nV/sqrt(Hz) at 500 Hz, and the other corners lie within 3% of it. Integrated
-from 1 Hz to 500 Hz it is 1.15 uVrms to 1.18 uVrms.
+band. At tt it is 376 nV/sqrt(Hz) at 1 Hz, 51 nV/sqrt(Hz) at 100 Hz and
+33 nV/sqrt(Hz) at 500 Hz. At fast_hot the elements' thermal noise raises it
+to 462 nV/sqrt(Hz) at 1 Hz, and above 100 Hz the corners lie within 3% of
+each other. Integrated from 1 Hz to 500 Hz it is 1.17 uVrms to 1.20 uVrms,
+with 0.15 uVrms to 0.33 uVrms of it from the elements' 4kT/RPR, which the
+noise bench adds to what .noise gives.
 
 .. figure:: curve_noise.png
 
@@ -153,8 +152,8 @@ from 1 Hz to 500 Hz it is 1.15 uVrms to 1.18 uVrms.
 
 In the restore testbench a 200 mV differential step on top of 200 mV of
 electrode DC clips the outputs at 1 ms. EN is then pulled low for 10 us at
-3 ms, and within 50 us of the pulse the differential output is back within
-5 mV of zero at every corner. A 2 mV peak-to-peak sine at 100 Hz follows from
+3 ms, and within 0.17 ms of the end of the pulse the differential output is
+back within 5 mV of zero at every corner. A 2 mV peak-to-peak sine at 100 Hz follows from
 40 ms, after the hold.
 
 .. figure:: curve_restore.png
@@ -165,74 +164,64 @@ electrode DC clips the outputs at 1 ms. EN is then pulled low for 10 us at
 6 Restore and hold
 ==================
 
-With EN low the bias and the OTA are off, and the pseudo-resistor elements are
-turned fully on, so each summing node is tied to its output (the restore).
-When EN rises, the restore is held on while the bias starts and the OTA, at
-unity DC feedback, brings the summing nodes to the output level. The elements
-then turn off slowly and the channel amplifies. No signal is passed during
-the hold. A supply detector empties the hold timers while the supply is low,
-so a power-up and a dip of the supply with EN tied high run the same hold as
-EN does.
+With EN low the bias, the OTA and the supply detector are off, and the gates
+of the pseudo-resistor pairs are pulled to VSS, so each summing node is tied
+to its output (the restore). When EN rises, the restore is held on while the
+bias starts and the OTA, at unity DC feedback, brings the summing nodes to the
+output level. At the end of the hold the pair gates are handed to their
+followers, whose level shift ramps from a start level taken from a start
+replica to the working level over tens of milliseconds, so RPR rises
+gradually and the lower corner sweeps down past 100 Hz instead of jumping
+there. No signal is passed during the hold. The supply detector empties the
+hold timer while the supply is low, so a power-up and a dip of the supply
+with EN tied high run the same hold as EN does.
 
-The table gives the figures of the restore and the hold, from the sign-off run
-of section 4 unless the Run column says otherwise.
+The table gives the figures of the restore, the hold and the detector, from
+the sign-off run of section 4 unless the Run column says otherwise.
 
-=========================================  ======================  =============================
-Figure                                     Value                   Run
-=========================================  ======================  =============================
-Summing node to output with EN low         11 Mohm to 40 Mohm      sign-off, 83c308e
-Hold after EN rises                        16.9 ms to 24.0 ms      sign-off, 83c308e
-Hold at the crossings of the ranges        13.6 ms to 30.0 ms      crossings, 40de0e6, schematic
-Hold after a supply dip, EN high           16.8 ms to 24.0 ms      sign-off, 83c308e
-Bias and output common mode settled        in at most 81 us        sign-off, 83c308e
-Output common-mode error at the release    at most 14.0 mV         sign-off, 83c308e
-Offset after a 200 mV step and EN pulse    at most 0.18 mV         sign-off, 83c308e
-The same under mismatch at 70 C            at most 0.58 mV         sign-off, 83c308e
-Phase margins while held                   69.3 deg and 71.8 deg   sign-off, 83c308e
-Supply at the end of the hold, 1 s ramp    1.36 V to 1.49 V        slow_ramp, 54cff50, schematic
-=========================================  ======================  =============================
+========================================  =====================  ===========================
+Figure                                    Value                  Run
+========================================  =====================  ===========================
+Summing node to output with EN low        16 Mohm to 57 Mohm     sign-off, 46b7665
+Hold after EN rises                       7.5 ms to 11.0 ms      sign-off, 46b7665
+Hold after a supply dip, EN high          7.5 ms to 11.1 ms      sign-off, 46b7665
+Bias and output common mode settled       in at most 82 us       sign-off, 46b7665
+Output common-mode error at the release   at most 14.4 mV        sign-off, 46b7665
+Offset after a 200 mV step and EN pulse   at most 1.41 mV        sign-off, 46b7665
+The same under mismatch at 70 C           at most 2.55 mV        sign-off, 46b7665
+Offset 1 s after EN, 100 Hz sine running  at most 0.017 mV       sign-off, 46b7665
+Phase margins while held                  70.3 deg and 71.9 deg  sign-off, 46b7665
+Detector trip, supply falling             1.221 V to 1.349 V     sign-off, 46b7665
+Detector trip at the crossings            1.165 V to 1.408 V     detector crossings, 46b7665
+Detector hysteresis                       83 mV to 103 mV        both runs, 46b7665
+========================================  =====================  ===========================
 
-A pulse of 10 us on EN is enough to clear an overload (restore bench), and the
-dips of the sign-off are to 1.0 V for 100 us and to 0 V for 100 us and 1 ms.
-The crossings run is documented in Radsil at the crossings of the ranges, and
-the slow ramps in Radsil sweeps, section 4. Both ran on the schematics of
-every block with their estimated wire loads.
+The detector is built to trip on the falling supply between 1.10 V and 1.50 V
+at every combination of process, resistor corner and temperature. The
+sign-off judges the three corners and, in signoff/radsil_detector.toml, the
+four combinations at the ends of the range (ss and sf with low resistors at
+0 C, ff and fs with high resistors at 70 C). Ripple and droops that stay above
+1.52 V restore nothing (row detector_ripple: 50 mV
+peak-to-peak of 1 kHz ripple and a 100 mV, 1 ms droop from 1.62 V), while a dip
+to 1.0 V for 100 us restores the channel. Its sense node is filtered, so the
+restore line rises 10 us to 12 us after the supply reaches 1.0 V (dip bench,
+sign-off, 46b7665). It draws about 0.5 uA with EN high and nothing with
+EN low (a channel deck outside the project, tt). The dips of the sign-off are
+to 1.0 V for 100 us and to 0 V for 100 us and 1 ms.
 
 7 A restore with a signal running
 =================================
 
 The release of the hold samples the input, as in any AC-coupled amplifier,
-but over the few milliseconds in which the gate line of the elements ramps.
-If the electrodes carry a signal at the release, the output starts with an
-offset of 42 to 45 times the input of that moment at tt and 79 to 81 times at
-slow_cold, with the sign of the input. It then decays with RPR times CF, 18 s
-at tt and 37 s to 42 s at slow_cold. Where a clean baseline matters, EN should
-be pulsed while the electrodes carry no signal.
+but the soft release spreads the sampling over the sweep of the lower corner
+past the signal's frequency, so a signal running through the release leaves
+little offset. With a 2 mV peak-to-peak sine at 100 Hz running throughout, the
+offset 1 s after a 10 ms EN pulse is at most 0.017 mV over the corners (row
+restore_signal). The 100 Hz gain read 100 ms after EN rises is 40.10 dB to
+40.28 dB (row restore_gain), above the passband gain of 39.94 dB, while the
+soft release still runs.
 
-The table gives the last release of each run of ``make overload_run`` on
-revision 54cff50, on the schematics of every block (Radsil sweeps, section 2).
-A 1 mV peak-to-peak sine at 100 Hz runs throughout, and a 200 mV electrode
-step is applied at 1 s. Without the pulse the last release is the one of the
-power-up, and with it the release after EN is held low for 10 ms from 1.105 s.
-
-=========  ========  ==============  =========  ===============  ==================
-Corner     EN pulse  Input at the    Offset at  Time constant    Offset at 20 s
-                     release (uV)    release    (s)              (mV)
-                                     (mV)
-=========  ========  ==============  =========  ===============  ==================
-tt         no        459.3           20.48      18.06            1.54
-tt         yes       -465.6          -19.63     17.96            -6.95
-slow_cold  no        487.7           39.71      41.50            41.38
-slow_cold  yes       -484.9          -38.18     37.13            -23.01
-=========  ========  ==============  =========  ===============  ==================
-
-Without the pulse the 100 Hz gain returns within 1% of its final value 0.55 s
-(tt) and 0.30 s (slow_cold) after the step, but the summing nodes keep the
-charge of the step, and the output still carries 41 mV at 20 s at slow_cold.
-With the pulse the gain returns within 0.15 s and the offset is that of the
-sampled sine. These offsets exceed the specification's offset limit of 20 mV
-right after a release, and at slow_cold still at 20 s. The offset row itself
-is judged at DC and is met (section 4).
+@OVERLOAD@
 
 8 Model
 =======
@@ -255,27 +244,28 @@ node to its output through the restore resistance.
 The model bench (``model`` in signoff/radsil.toml) extracts every parameter
 from block benches at the same corner in the same run and compares the
 model's 100 Hz gain with the transistor channel's. The table gives its figures
-from the runs on revision 00d5b1d (core extracted).
+from the sign-off run of section 4 on revision 46b7665 (core extracted).
 
 =========================  ========  =========  ========
 Figure                     tt        slow_cold  fast_hot
 =========================  ========  =========  ========
-Model gain (dB)            39.937    39.938     39.936
-Channel gain (dB)          39.928    39.929     39.918
-Gain error (dB)            0.009     0.008      0.018
-Model loop gain (dB)       43.14     43.01      42.32
-Channel Tian loop gain     43.13     43.00      42.33
-Hold t_hold (ms)           23.1      24.0       16.9
-v_live (V)                 1.41      1.45       1.36
+Model gain (dB)            39.937    39.936     39.941
+Channel gain (dB)          39.938    39.939     39.931
+Gain error (dB)            0.002     0.002      0.010
+Model loop gain (dB)       43.15     43.02      42.32
+Channel Tian loop gain     43.14     43.00      42.32
+Hold t_hold (ms)           10.6      11.0       7.6
+v_live (V)                 1.38      1.43       1.32
 =========================  ========  =========  ========
 
 The ten-second record (``make model_record``) runs the typical model on an
 ECG-like input with beats at 60 to 80 a minute and 1 mV R waves, a 0.3 Hz
 baseline, 20 mV of 50 Hz common mode, a 200 mV electrode step at 2 s and EN
-low for 10 ms at 6 s. On revision 9c580cb it printed a gain of 99.30 V/V after
-the restore and an offset of 36.9 mV left by the restore. The outputs leave
-their linear range for 0.28 ms after the step, and the differential output
-then carries the step's charge, which decays over seconds.
+low for 10 ms at 6 s. On the parameters of revision 46b7665 it printed a gain
+of 99.28 V/V after the restore and an offset of 27.2 mV left by the restore,
+which the model releases at once (below). The outputs stay outside their
+linear range for 2.10 s after the step, while the elements discharge the
+step's charge from the summing nodes.
 
 .. figure:: curve_record.png
 
@@ -284,7 +274,7 @@ then carries the step's charge, which decays over seconds.
 The model differs from the transistors in these ways (Radsil sweeps,
 section 6). It releases the elements at once at the end of the hold, so a
 signal running through the release is sampled with a ratio near -100, where
-the transistors' gate ramp gives -28 to +68. Its offset decays 35 to 44% faster
+the transistors' soft release leaves far less (section 7). Its offset decays 35 to 44% faster
 than the transistors' at slow_cold. It has no common-mode path apart from
 capacitor mismatch, no supply rejection, a single OTA pole, so its upper corner
 is near 57 kHz at tt against 52.6 kHz, and no electrode noise, which belongs to
@@ -295,8 +285,8 @@ the 10 us of the pulse.
 =====================
 
 The channel has no clocked logic. Its only logic is the EN inverter of the
-bias and the inverters of the two hold timers, whose timing is set by PTAT
-currents into capacitors, so they are simulated as transistors in the
+bias, the inverters of the hold timer and the supply detector, whose timing
+is set by PTAT currents and resistors into capacitors, so they are simulated as transistors in the
 channel's testbenches. Three parts of the sign-off therefore have nothing to
 judge.
 

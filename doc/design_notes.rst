@@ -339,3 +339,134 @@ of magnitude. The offset after a release decayed with 14.7 s at tt against
 from 0.58 V to 0.82 V and levels every 0.05 V near VOCM, and are interpolated at
 equal element voltage, which gives 18.3 s at tt (make model_compare on
 revision 9c580cb). At slow_cold the model still decays 35 to 44% faster.
+
+7 Balanced pseudo-resistors, soft release and supply detector
+=============================================================
+
+Figures of this section come from ``signoff sim --schematic`` runs of the bench
+named on the revision of the fix, unless a note names the extracted core or a
+block deck outside the project.
+
+7.1 The elements conducted one way
+----------------------------------
+Four elements on one gate line referred to VOCM, with their wells on the
+outputs, raised the VSG of the element at an output that rose, so a unipolar
+R-wave was rectified (the review of the landed channel measured -74 mV after
+one pulse at tt, 70 C). Each half is now six back-to-back pairs. Each pair has
+its well and sources on its own midpoint and its gate driven from that
+midpoint by a follower and a diode (0.42/20 um) carrying a PTAT sink current,
+so the current is odd in the voltage across the pair. The baseline shift
+beyond a linear high-pass is 0.45 mV to 1.16 mV at 70 C (pulse bench), and the
+THD of 5 mVpp is 0.028 % at 1 Hz at worst (thd bench).
+
+7.2 A starved follower diode at fast_hot
+----------------------------------------
+The first follower diode was starved at ff, 70 C, so the level shift of each
+pair no longer followed the replica (a block deck outside the project,
+fast_hot). A 0.42/20 um diode at 0.1 uA keeps it set by the sink current (pseudores
+bench, fast_hot).
+
+7.3 A start branch that saturated
+---------------------------------
+A first soft release took its start level from a branch carrying 37 times the
+replica current, whose source saturated (the same deck). The start level now
+comes from a replica diode of its own (XMRS) at a higher current density, with
+its own sink.
+
+7.4 A ramp of 13 V/s
+--------------------
+The first ramp current, a plain copy of the bias, charged the 20 pF ramp
+capacitor at 13 V/s, far faster than the soft release needs (the same deck,
+tt). The ramp current is now divided by
+a wide diode (80/1 um) into two 0.5/16 um devices in series, which gives the
+e-folding time of RPR of 18 ms to 26 ms from the start of the ramp to the
+14 Hz point (the same deck, all corners).
+
+7.5 Midpoints pumped at the release
+-----------------------------------
+At the release the followers' gates step from VSS, and their gate-to-source
+charge lifts the pair midpoints, briefly by up to 1.1 V to 1.9 V, and later in
+the ramp by about 0.5 V (the same deck, tt and fast_hot). The lift is common
+to both halves and returns within about 300 ms. The output common mode stays
+within release_cm (startup bench), and restore_signal holds.
+
+7.6 A current floor from the solver
+-----------------------------------
+Below about 1e-17 A the elements' currents in the block decks were set by
+abstol and double precision, not by the devices. The pseudores bench
+measures at 10 mV, where the current is far above that floor.
+
+7.7 The kit's fets give little of the elements' thermal noise
+-------------------------------------------------------------
+.noise gave each half about a twentieth of 4kT/RPR at fast_hot, because the
+elements sit at zero bias. The noise bench now measures RPR and CIN on a probe
+block at the same corner and adds 4kT/RPR of both halves through CIN, 0.18 to
+0.41 uVrms (noise bench, all corners).
+
+7.8 A hold of 20 ms with one timer
+----------------------------------
+With the second timer gone, the soft release adds its own tens of
+milliseconds after the hold, so the first timer's 20 capacitor units were cut
+to 14, which hold the restore for 7.5 ms to 11.0 ms (pseudores bench,
+extracted, revision 99e9007).
+
+7.9 A supply detector 270 mV wide
+---------------------------------
+The hvt pull-up against a fixed 1 Mohm resistor tripped from 1.28 V to 1.55 V
+over process, resistor corner and temperature. A narrower hvt sense (0.5/10 um)
+against 2 Mohm moves the falling trip to 1.17 V to 1.41 V over the 30
+combinations (a block deck outside the project), and a second 1 Mohm, shorted
+while the supply is low, gives 80 mV to 100 mV of hysteresis. A 0.42 um wide
+hvt sense has no model at ss, as in 3.4. The trip is 1.17 V to 1.41 V at the
+corners and at the process and resistor crossings (detector bench), and the
+detector draws 0.53 uA, 0.1 pA with EN low (a channel deck outside the
+project, tt).
+
+7.10 A start replica sink 42 mV from triode
+-------------------------------------------
+At the sf crossing at 1.62 V and 0 C the start replica diode (2/2 um) put its
+sink only 41.5 mV above saturation (make crossings). A 4/2 um diode raises the
+start level by about 20 mV and gives 66.6 mV (op bench at that crossing).
+
+7.11 A comparison read as a redirection
+---------------------------------------
+In an ngspice ``let``, ``a > 0`` writes the value of ``a`` to a file named 0,
+so the ripple bench first printed a voltage as its count of restores. The
+benches compare with ``gt``.
+
+7.12 Sources tied through the substrate only
+--------------------------------------------
+The first drawing of the new block matched by device count, but the full LVS
+check of the sign-off refused it, because the sources of the nfet sinks, the
+logic row, the detector's capacitor and the start replica reached their nets
+only through the substrate or a well. Every such ring is joined with metal. A
+via placed between two joined drains in the logic rows landed on a ring bridge
+and shorted rst and enb to vdd, so those risers start on metal2.
+
+7.13 A hold release that chattered once drawn
+---------------------------------------------
+With the block extracted, RST fell, rose and fell again within 10 us at the
+end of the hold, because its wiring coupled back into the slowly rising timer
+node, and the ripple bench counted two restores at tt and three at fast_hot
+(the extracted core in ``.ci/run`` on revision fd1a795). A 1/2 um pfet from
+VDD to the timer node, driven by the first timer inverter, now snaps the node
+up once it crosses, and the ripple bench counts none (extracted, revision
+0eb8399).
+
+7.14 Start-up settling of 235 us at fast_hot
+--------------------------------------------
+After a supply ramp the summing nodes sit near 0.11 V while the restore
+charges them through twelve elements, which conduct weakly at that level. At
+fast_hot the output common mode then stays 20.0 mV above VOCM, just outside
+the settling band, and settling took 235 us against 200 us (startup bench,
+extracted, revision fd1a795). Elements of 0.42/10 um charge the summing nodes
+twice as fast, and the settling is 80.6 us at worst (startup bench, extracted,
+revision 99e9007). RPR halved with them, to 6.4e11 ohm at the fs crossing at
+1.62 V and 70 C (make crossings), so the lift resistor went from 0.85 Mohm to
+1.0 Mohm. The restore does not use the lift, so it keeps its speed, and the
+settling is 74.7 us at fast_hot (startup bench, extracted, revision 9e18574).
+RPR at the other corners rose by 2.7 to 3.3 times with the longer lift, but at
+the fs crossing only to 9.2e11 ohm, still under the 1e12 ohm of rpr_low (make
+crossings on revision 46b7665), which puts the lower corner near 0.4 Hz there.
+The cause of the weak response at fs was not found. The miss is listed in
+Radsil at the crossings of the ranges, section 4.

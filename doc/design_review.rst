@@ -634,3 +634,112 @@ revision 00d5b1d (core extracted).
        and the cells that the row's bench holds.
      - tests/test_datasheet.py.
      - Met.
+
+8 Change of the plan: balanced pseudo-resistors, soft release and supply detector
+==================================================================================
+
+A review of this change read the specification and the plan with its new
+section 11, and checked it with small ngspice decks on the kit's corners and
+the built elements. Its cases on the pseudo-resistors, the release and the
+detector are below, with the numbers of that review (C, K and P), together with
+the cases of the review of the landed channel that this change answers. Each
+was accepted; no limit was eased. Unless a row says otherwise, the figures come
+from ``signoff run signoff/radsil.toml`` and ``signoff run
+signoff/radsil_detector.toml`` in ``.ci/run`` on a clean clone of revision
+46b7665, with the OTA, the CMFB and the pseudo-resistors extracted, at tt,
+slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The elements conducted one way, because their gate line was referred
+       to VOCM and their wells sat on the outputs. A train of 5 mV, 40 ms
+       pulses moved the baseline by -74 mV after one pulse at tt, 70 C, and
+       THD of 5 mVpp at 1 Hz was 1.6 to 1.7 %.
+     - Serious.
+     - Six back-to-back pairs a half, each with its well and sources on its
+       own midpoint and its gate driven from that midpoint by a follower.
+     - Rows rwave_nonlinear (at most 5 mV), thd_1hz (at most 1 %) and
+       thd_10hz (at most 0.1 %): 1.84 mV, 0.037 % and 0.016 % at worst.
+     - Met.
+   * - C3
+     - Every restore sampled the input at its release: a 2 us EN glitch left
+       43 mV with a 2 mVpp 100 Hz input at tt.
+     - Serious.
+     - Soft release: the followers' level shift ramps from a start level
+       taken from a start replica, so RPR rises over tens of milliseconds.
+     - Row restore_signal (at most 5 mV, 1 s after a 10 ms EN pulse with the
+       sine running throughout): 0.017 mV at worst.
+     - Met.
+   * - C4
+     - The detector tripped at up to 1.525 V, so a 100 mV droop from 1.62 V
+       restored the channel.
+     - Erodes margin.
+     - An hvt sense against a resistor that does not depend on the bias,
+       hysteresis from a shorted part of the resistor, about 10 us of
+       filtering from a 4 pF MOS capacitor, and no current with EN low.
+     - Rows detector_trip and detector_ripple, and detector_trip_crossings
+       in signoff/radsil_detector.toml.
+     - Met, as P3.
+   * - C5
+     - ngspice gives the elements' junctions no noise at zero bias, so the
+       noise figure missed 4kT/RPR when hot.
+     - Minor.
+     - The noise bench measures RPR and CIN on a probe block at the same
+       corner and adds both halves' 4kT/RPR through CIN to the figure, which
+       it prints apart as vn_elements_uvrms.
+     - Row noise: 1.20 uVrms at worst, of which 0.33 uVrms from the
+       elements; tests/test_benches.py checks the added term.
+     - Met.
+   * - K4
+     - The mirror of the pseudo-resistor block was called common centroid
+       without being one, and had no end dummies.
+     - Minor.
+     - The sref mirror is common centroid with the reference at its centre
+       and end dummies. The ib mirror has end dummies, and its comment says
+       which groups share its centroid and which do not.
+     - Row rpr_mismatch: 8.2e12 ohm at worst (at least 1e12).
+     - Met.
+   * - P1
+     - A gate ramp from VSS slow enough for a soft release reaches the 14 Hz
+       point 167 to 288 ms after it starts, which fails restore_gain.
+     - Blocks restore_gain.
+     - The ramp starts at a level referred to the replica (the start
+       replica), and only the remaining rise is slow.
+     - Rows restore_gain and restore_signal: 40.10 to 40.28 dB and 0.017 mV at worst.
+     - Met.
+   * - P2
+     - A chain of two pairs saturates as tanh(V / 2nUT), so one pulse leaves
+       5.2 mV of nonlinear baseline at fast_hot, 70 C, and the figure depends
+       on when it is read.
+     - Blocks rwave_nonlinear at fast_hot.
+     - Six pairs a half, and the row reads the mean from 0.5 s to 0.95 s
+       after the pulse starts. rpr_low is checked at 70 C by rpr_mismatch.
+     - Row rwave_nonlinear: 1.84 mV at worst.
+     - Met.
+   * - P3
+     - The built detector tripped from 1.281 V to 1.550 V over the
+       combinations of process, resistor corner and temperature.
+     - Blocks detector_trip.
+     - Window 1.10 V to 1.50 V.
+     - Row detector_trip: 1.221 V to 1.349 V at the corners; detector_trip_crossings:
+       1.165 V to 1.408 V at ss and sf with low resistors at 0 C and at ff and fs with
+       high resistors at 70 C. Row detector_ripple: no restore at 1.62 V.
+     - Met.
+   * - P5
+     - A gate held by a capacitor drifts by volts a second through switch
+       leakage at 70 C.
+     - Blocks a capacitive gate drive.
+     - A follower on each pair, driven continuously, and a restore switch
+       on each pair's gate.
+     - Rows rpr_low, rpr_high and restore_offset: 6.8e12 ohm, 1.9e13 ohm and
+       1.41 mV at worst.
+     - Met.

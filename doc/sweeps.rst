@@ -236,46 +236,49 @@ because the 0.2 mV train still swings each output by 10 mV.
 3.2 Results
 -----------
 
-The figures come from the run of ``make offset_rwave`` at revision 54cff50,
-on the transistor schematics. The table gives the shift
-against the specification's offset limit of 20 mV (the magnitude of the
-differential output DC offset).
+The figures come from the run of ``make offset_rwave`` on revision 46b7665, in a
+tree whose only changes were to documents, with the OTA, the CMFB and the
+balanced pseudo-resistors extracted. The table gives the shift against the
+specification's offset limit of 20 mV (the magnitude of the differential output
+DC offset).
 
 =========  ===============  ==========  ===========  ==============  =========
 Corner     Output pulse     Shift (mV)  Linear (mV)  Nonlinear (mV)  Against
            (mV)                                                      20 mV
 =========  ===============  ==========  ===========  ==============  =========
-tt         194.9            -12.25      -6.60        -5.65           met
-slow_cold  195.5            -13.31      -6.82        -6.48           met
-fast_hot   194.0            -11.10      -6.27        -4.83           met
+tt         198.8            -6.88       -8.98        2.11            met
+slow_cold  198.7            -6.31       -9.27        2.96            met
+fast_hot   199.1            -6.98       -7.85        0.87            met
 =========  ===============  ==========  ===========  ==============  =========
 
-The baseline after each pulse, in mV, shows both shares building up with RPR
-times CF. The columns marked x10 give ten times the baseline of the 0.2 mV
-train.
+The baseline after each pulse, in mV, builds up with RPR times CF. The columns
+marked x10 give ten times the baseline of the 0.2 mV train.
 
 =====  ========  ========  =========  =========  ========  ========
 Pulse  tt        tt x10    slow_cold  slow_cold  fast_hot  fast_hot
                                       x10                  x10
 =====  ========  ========  =========  =========  ========  ========
-1      -7.59     -3.75     -7.52      -3.47      -7.65     -4.03
-2      -10.47    -5.37     -10.78     -5.18      -10.02    -5.47
-3      -11.56    -6.07     -12.20     -6.02      -10.75    -5.98
-4      -11.98    -6.37     -12.82     -6.43      -10.98    -6.17
-5      -12.14    -6.50     -13.09     -6.63      -11.05    -6.23
-6      -12.20    -6.56     -13.21     -6.73      -11.07    -6.25
-7      -12.23    -6.58     -13.27     -6.78      -11.09    -6.26
-8      -12.24    -6.59     -13.29     -6.81      -11.09    -6.26
-9      -12.25    -6.60     -13.30     -6.82      -11.09    -6.26
-10     -12.25    -6.60     -13.31     -6.82      -11.10    -6.26
+1      -1.46     -1.47     -0.99      -0.72      -2.45     -2.61
+2      -2.70     -2.95     -1.96      -2.03      -4.07     -4.49
+3      -3.68     -4.04     -2.79      -3.11      -5.12     -5.65
+4      -4.47     -5.01     -3.51      -4.06      -5.80     -6.35
+5      -5.11     -5.89     -4.13      -4.98      -6.24     -6.82
+6      -5.62     -6.64     -4.68      -5.81      -6.52     -7.11
+7      -6.03     -7.28     -5.15      -6.53      -6.71     -7.35
+8      -6.37     -8.03     -5.56      -7.15      -6.84     -7.59
+9      -6.64     -8.55     -5.93      -7.85      -6.92     -7.73
+10     -6.85     -8.73     -6.23      -8.53      -6.97     -7.73
 =====  ========  ========  =========  =========  ========  ========
 
-Every baseline before the train is within 0.3 uV of zero. The shift settles
-within about five pulses and stays under the limit at every corner, and the
-nonlinear share is 44 to 49% of it. These runs have no mismatch. The shift
-adds to the offset left by a restore under mismatch, which is 0.64 mV worst of
-30 samples at 70 C (row restore_offset_mismatch), so the two together stay
-under 14 mV. No run here combines them.
+Every baseline before the train is within 0.08 mV of zero. The balanced pairs
+conduct alike both ways, so the nonlinear share is 0.87 mV to 2.96 mV, of the
+opposite sign to the linear share, where the one-way elements of revision
+54cff50 gave -4.83 mV to -6.48 mV. At tt and slow_cold the baseline is still
+building at the tenth pulse, because RPR times CF is several seconds there.
+These runs have no mismatch. The shift adds to the offset left by a restore
+under mismatch (row restore_offset_mismatch, README section 2). No run here
+combines them. The single-pulse row rwave_nonlinear of the sign-off judges the
+nonlinear share at every corner.
 
 4 Slow supply ramps
 ===================

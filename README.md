@@ -35,71 +35,79 @@ unit (400 fF typical).
 The table below gives every row of the specification and the rows that the
 design adds, each with its worst value over the corners tt, slow_cold and
 fast_hot, and over 30 fixed-seed mismatch samples where the row asks for them,
-with the place of that worst value. The column "Extracted core" comes from one
-`signoff run signoff/radsil.toml` on revision 83c308e, in which the OTA, the
-CMFB and the pseudo-resistors are simulated from their layout with extracted
-capacitance and the capacitor network and the bias from their schematics
-(signoff labels such figures "on the schematic", because two cells are not
-drawn). The column "Schematic" comes from
-`signoff sim signoff/radsil.toml BENCHES --schematic` with every bench, on the
-same revision, with every block from its schematic. Every row is met in both. The model row comes from the CI run on revision
-9c580cb. The datasheet (doc/datasheet.rst) gives every row at each corner with
-the source and run of each figure, the curves, and the real-number model.
+with the place of that worst value. Every figure comes from one
+`signoff run signoff/radsil.toml` in `.ci/run` on a clean clone of revision
+46b7665, in which the OTA, the CMFB and the pseudo-resistors are simulated from
+their layout with extracted capacitance and the capacitor network and the bias
+from their schematics (signoff labels such figures "on the schematic", because
+two cells are not drawn). Every row is met, and the run ended SIGNOFF PASS.
+The schematic-only figures of earlier revisions were not rerun on this one.
+The datasheet (doc/datasheet.rst) gives every row at each corner with the
+source and run of each figure, the curves, and the real-number model.
 
-| Row | Figure | Limit | Schematic | Extracted core |
-| --- | --- | --- | --- | --- |
-| noise | noise.vn_in_uvrms | at most 5 uVrms | 1.17 (slow_cold) | 1.18 (slow_cold) |
-| gain | ac.gain_db | 38.5 to 40.5 dB | 39.95 (tt sample 28) | 39.93 (tt sample 28) |
-| f_low | ac.f_low_hz | at most 1 Hz | 0.166 (fast_hot) | 0.162 (fast_hot) |
-| f_high | ac.f_high_hz | at least 1 kHz | 45.5 kHz (slow_cold) | 43.8 kHz (slow_cold) |
-| offset | offset.vos_out_mv | at most 20 mV | 0.397 (tt temp=70 sample 19) | 0.47 (tt temp=70 sample 5) |
-| cmrr | cmrr.cmrr_db | at least 60 dB | 90.16 (tt sample 30) | 81.30 (tt sample 25) |
-| pm | stb.pm_deg | at least 60 deg | 95.97 (slow_cold) | 95.38 (slow_cold) |
-| supply | supply.idd_ua | at most 100 uA | 48.08 (tt) | 47.96 (tt) |
-| function_typical | function.gain_db | 38.5 to 40.5 dB | 39.94 (tt) | 39.93 (tt) |
-| function | function.gain_db | 38.5 to 40.5 dB | 39.94 (tt) | 39.93 (slow_cold) |
-| cmfb_pm | stb.cmfb_pm_deg | at least 60 deg | 71.50 (fast_hot) | 71.53 (fast_hot) |
-| startup | startup.settle_us | at most 200 us | 77.36 (slow_cold) | 81.17 (slow_cold) |
-| model | model.gain_error_db | at most 0.3 dB | not run | 0.037 (fast_hot, revision 9c580cb) |
-| noise_stretch | noise.vn_in_uvrms | at most 3 uVrms (stretch) | 1.14 (tt) | 1.16 (tt) |
-| cmrr_stretch | cmrr.cmrr_db | at least 80 dB (stretch) | 90.16 (tt sample 30) | 81.30 (tt sample 25) |
-| gain_corners | ac.gain_db | 38.5 to 40.5 dB | 39.94 (tt) | 39.93 (slow_cold) |
-| offset_corners | offset.vos_out_mv | at most 20 mV | 0.000129 (tt temp=70) | 0.000927 (tt temp=70) |
-| bias_supply | bias.i_core_155_pct | at least 90 % | 93.36 (slow_cold) | 93.36 (slow_cold) |
-| ota_gain | ota.dc_gain_db | at least 75 dB | 87.24 (slow_cold) | 87.35 (slow_cold) |
-| rpr_low | pseudores.rpr_ohm | at least 1e+12 ohm | 2.48e+12 (fast_hot) | 2.53e+12 (fast_hot) |
-| rpr_high | pseudores.rpr_ohm | at most 1e+16 ohm | 9.11e+13 (slow_cold) | 1.05e+14 (slow_cold) |
-| restore_gain | restore.gain_db | 38.5 to 40.5 dB | 39.94 (tt) | 39.93 (slow_cold) |
-| restore_offset | restore.vos_out_mv | at most 20 mV | 0.185 (fast_hot) | 0.18 (fast_hot) |
-| restore_offset_mismatch | restore.vos_out_mv | at most 20 mV | 0.625 (tt temp=70 sample 16) | 0.58 (tt temp=70 sample 12) |
-| rpr_mismatch | pseudores.rpr_ohm | at least 1e+12 ohm | 2.25e+12 (tt temp=70 sample 23) | 2.45e+12 (tt temp=70 sample 12) |
-| restore_switch | pseudores.restore_ohm | at most 1e+09 ohm | 4.03e+07 (slow_cold) | 4.03e+07 (slow_cold) |
-| hold | pseudores.hold_ms | at least 4 ms | 15.79 (fast_hot) | 16.86 (fast_hot) |
-| loop_gain | stb.loop_gain_db | at least 40 dB | 44.35 (fast_hot) | 42.33 (fast_hot) |
-| out_load | pseudores.out_load_ohm | at least 1e+10 ohm | 1.07e+14 (slow_cold) | 2.22e+14 (tt) |
-| release_cm | startup.release_cm_mv | at most 20 mV | 12.11 (fast_hot) | 13.98 (fast_hot) |
-| supply_window | supply.hold_clear_ms | at least 1 ms | 23.16 (tt) | 21.84 (tt) |
-| dip_hold | dip.hold_ms | at least 4 ms | 15.76 (fast_hot dipcase=1) | 16.83 (fast_hot dipcase=1) |
-| dip_gain | dip.gain_db | 38.5 to 40.5 dB | 39.94 (tt dipcase=2) | 39.93 (slow_cold dipcase=1) |
-| dip_offset | dip.vos_out_mv | at most 20 mV | 0.186 (fast_hot dipcase=2) | 0.18 (fast_hot dipcase=1) |
-| hold_pm | stb.hold_pm_deg | at least 60 deg | 70.81 (fast_hot) | 69.33 (fast_hot) |
-| hold_cmfb_pm | stb.hold_cmfb_pm_deg | at least 60 deg | 71.83 (fast_hot) | 71.84 (fast_hot) |
+| Row | Figure | Limit | Worst, core extracted |
+| --- | --- | --- | --- |
+| noise | noise.vn_in_uvrms | at most 5 uVrms | 1.202 (fast_hot) |
+| gain | ac.gain_db | 38.5 to 40.5 dB | 39.94 (tt sample 25) |
+| f_low | ac.f_low_hz | at most 1 Hz | 0.06228 (fast_hot) |
+| f_high | ac.f_high_hz | at least 1000 Hz | 4.468e+04 (slow_cold) |
+| offset | offset.vos_out_mv | at most 20 mV | 0.6737 (tt temp=70 sample 12) |
+| cmrr | cmrr.cmrr_db | at least 60 dB | 80.48 (tt sample 19) |
+| pm | stb.pm_deg | at least 60 deg | 95.49 (slow_cold) |
+| supply | supply.idd_ua | at most 100 uA | 48.3 (tt) |
+| function_typical | function.gain_db | 38.5 to 40.5 dB | 39.94 (tt) |
+| function | function.gain_db | 38.5 to 40.5 dB | 39.94 (slow_cold) |
+| cmfb_pm | stb.cmfb_pm_deg | at least 60 deg | 70.88 (fast_hot) |
+| startup | startup.settle_us | at most 200 us | 81.89 (slow_cold) |
+| model | model.gain_error_db | at most 0.3 dB | 0.00999 (fast_hot) |
+| gain_corners | ac.gain_db | 38.5 to 40.5 dB | 39.94 (slow_cold) |
+| offset_corners | offset.vos_out_mv | at most 20 mV | 0.2105 (slow_cold temp=70) |
+| bias_supply | bias.i_core_155_pct | at least 90 % | 93.36 (slow_cold) |
+| ota_gain | ota.dc_gain_db | at least 75 dB | 87.35 (slow_cold) |
+| rpr_low | pseudores.rpr_ohm | at least 1e+12 ohm | 6.77e+12 (fast_hot) |
+| rpr_high | pseudores.rpr_ohm | at most 1e+16 ohm | 1.94e+13 (slow_cold) |
+| restore_gain | restore.gain_db | 38.5 to 40.5 dB | 40.28 (tt) |
+| restore_offset | restore.vos_out_mv | at most 20 mV | 1.408 (tt) |
+| restore_offset_mismatch | restore.vos_out_mv | at most 20 mV | 2.547 (tt temp=70 sample 12) |
+| rpr_mismatch | pseudores.rpr_ohm | at least 1e+12 ohm | 8.2e+12 (tt temp=70 sample 12) |
+| restore_switch | pseudores.restore_ohm | at most 1e+09 ohm | 5.71e+07 (slow_cold) |
+| hold | pseudores.hold_ms | at least 4 ms | 7.542 (fast_hot) |
+| loop_gain | stb.loop_gain_db | at least 40 dB | 42.32 (fast_hot) |
+| out_load | pseudores.out_load_ohm | at least 1e+10 ohm | 3.38e+14 (fast_hot) |
+| release_cm | startup.release_cm_mv | at most 20 mV | 14.45 (fast_hot) |
+| supply_window | supply.hold_clear_ms | at least 1 ms | 34.38 (tt) |
+| dip_hold | dip.hold_ms | at least 4 ms | 7.515 (fast_hot dipcase=1) |
+| dip_gain | dip.gain_db | 38.5 to 40.5 dB | 40.38 (tt dipcase=3) |
+| dip_offset | dip.vos_out_mv | at most 20 mV | 0.9563 (tt dipcase=2) |
+| hold_pm | stb.hold_pm_deg | at least 60 deg | 70.27 (fast_hot) |
+| hold_cmfb_pm | stb.hold_cmfb_pm_deg | at least 60 deg | 71.94 (fast_hot) |
+| detector_trip | detector.trip_v | 1.1 to 1.5 V | 1.221 (fast_hot) |
+| detector_ripple | ripple.restores | at most 0 restores | 0 (tt vdd=1.62) |
+| model_gain | model.gain_db | 38.5 to 40.5 dB | 39.94 (fast_hot) |
+| model_loop_gain | model.loop_gain_error_db | at most 1 dB | 0.01901 (slow_cold) |
+| rwave_nonlinear | pulse.nonlinear_mv | at most 5 mV | 1.837 (fast_hot temp=70) |
+| thd_1hz | thd.thd_1hz_pct | at most 1 % | 0.03685 (fast_hot) |
+| thd_10hz | thd.thd_10hz_pct | at most 0.1 % | 0.01629 (fast_hot) |
+| restore_signal | release.vos_out_mv | at most 5 mV | 0.01736 (fast_hot) |
+
+The stretch rows are printed and gate nothing. cmrr_stretch is met by 0.48 dB
+at its worst sample.
 
 Two rows read devices by name, so they are judged on the schematics alone, in
-`signoff run signoff/radsil_devices.toml` on the same revision: the headroom of
+`signoff run signoff/radsil_devices.toml` in the same CI run: the headroom of
 every current source (at least 50 mV) is 64.7 mV at fast_hot and 0 C, and the
 noise of the folding sinks (at most 1.5 uVrms) is 0.80 uVrms at tt. The drawn
 blocks pass DRC (KLayout and Magic) and LVS in `signoff run
 signoff/radsil_core.toml`, which also gives, with each block extracted and its
 neighbours built from kit devices, an OTA gain of 86.7 dB, a common-mode phase
-margin of 72.3 degrees and a pseudo-resistance of 2.3e12 ohm at their worst.
+margin of 71.6 degrees and a pseudo-resistance of 3.5e12 ohm at their worst.
+`signoff run signoff/radsil_detector.toml` judges the detector's trip at four
+process and resistor crossings at the ends of its range: 1.165 V to 1.408 V
+(at least 1.10 V, at most 1.50 V).
 
-The noise bench of the devices configuration also prints each device group's
-share on the schematics. At tt the folding sinks give 0.80 uVrms, the input
-pair 0.64, the 10 kohm electrodes 0.41, the top sources 0.28, the cascodes 0.09
-and the pseudo-resistors 0.001 uVrms. The tail, the CMFB and the bias add
-nothing without mismatch, because their noise is common mode, and so does the
-pseudo-resistors' gate bias, which drives both halves through one gate line.
+The noise figure adds the elements' 4kT/RPR, measured at the same corner, to
+what .noise gives, because the kit's fets give the elements almost no noise at
+zero bias: 0.15 to 0.33 uVrms of the 1.17 to 1.20 uVrms.
 
 ## 3 Blocks
 
@@ -116,7 +124,7 @@ which the extraction of the drawn cells supplies.
 | radsil_ota | folded-cascode OTA with its own cascode bias | inp inn outp outn cmc ib vdd vss |
 | radsil_cmfb | DDA sensing OUTP and OUTN against VOCM | outp outn vocm cmc ib vdd vss |
 | radsil_capfb | CIN and CF of both halves | elp eln sp sn outp outn |
-| radsil_pseudores | pseudo-resistors, their gate bias, restore, hold timers, supply detector | sp sn outp outn vocm ib en vdd vss |
+| radsil_pseudores | balanced pseudo-resistor pairs and their followers, gate bias, soft release, restore, hold timer, supply detector | sp sn outp outn vocm ib en vdd vss |
 | radsil_bias | PTAT core, start-up, EN inverter, current outputs | en ib_ota ib_cmfb ib_pr vdd vss |
 
 The bias block sinks 1.0 uA (ib_ota), 1.0 uA (ib_cmfb) and 0.1 uA (ib_pr) at
@@ -134,46 +142,43 @@ bias core mirror use it for the same reason. Each pair device is 2000/2.5 um in
 100 fingers, so its gate capacitance (10.7 pF) is near a quarter of CIN, which
 was the noise minimum of a sweep of W at 15 uA.
 
-**Pseudo-resistors.** Each element is four pfet_01v8_lvt of 0.42/20 um in one
-n-well tied to the output of its half, so the one diffusion on the summing node
-is at zero DC bias to its well. One gate-bias network serves both halves: a
-diode-connected replica of the same flavour, with its source and well on VOCM,
-carries 20 to 50 nA, and a pfet mirror lifts the gate line above it by 0.3 uA
-times a 1.25 Mohm res_high_po. The lift is PTAT and independent of threshold,
-so RPR follows process and temperature. Because the network hangs on VOCM and
-not on the outputs, it loads neither output (more than 1e14 ohm from 0.45 V to
-1.26 V) and draws its replica current from VOCM. The gate line is common to
-both halves, so noise on it is common mode.
+**Pseudo-resistors.** Each half is a chain of six back-to-back pairs of
+pfet_01v8_lvt of 0.42/10 um, from the output to the summing node. Each pair
+has its sources and its n-well on its own midpoint, and its gate is driven from
+that midpoint by a low-threshold source follower and a 0.42/20 um diode that
+carries a PTAT sink current. The follower's level shift copies that of a
+reference follower driven from a replica: a diode-connected replica with its
+source and well on VOCM, lifted by a PTAT current times a 1.0 Mohm res_high_po.
+So each pair sees the same gate drive whichever way its output moves, its
+current is odd in the voltage across it, and RPR follows process and
+temperature. The chain saturates only as tanh(V / 2nUT) with 2nUT near 0.3 V,
+and a 5 mV, 40 ms R wave leaves at most 1.84 mV of baseline beyond a linear
+high-pass's at 70 C (row rwave_nonlinear). No junction on a summing node is
+reverse biased, and the gate network hangs on VOCM, so it loads neither output
+(more than 3e14 ohm from 0.45 V to 1.26 V).
 
-**Restore and hold.** With EN low the gate line is at VSS, which turns the
-elements fully on (11 to 40 Mohm). Because EN low also stops the bias and the
-OTA, the restore is held on after EN rises, and after a supply ramp, by two
-timers that PTAT currents from ib_pr charge. The first (8 pF) keeps the gate
-line at VSS while the OTA, at unity DC feedback, brings the summing nodes to
-the output level. The second (4 pF) then raises the gate line slowly, so the
-elements turn off while their channel charge still drains to the outputs, and
-at its end the gate line is switched to the gate bias. The whole hold lasts
-13.6 to 30 ms over the corners and crossings on the schematics, and about 6%
-longer with the pseudo-resistors extracted. The timers, their inverters and
-the EN inverter of the bias block are the channel's only logic. It has no
-clock, so the logic bench, reset test and digital flow of the sign-off do not
-apply.
+**Restore, hold and soft release.** With EN low a switch on each pair's gate
+pulls it to VSS, which turns the elements fully on (16 to 57 Mohm). Because EN
+low also stops the bias and the OTA, the restore is held on after EN rises, and
+after a supply ramp, by a timer that a PTAT current charges (7.5 to 11 ms).
+At its end the gates are handed to the followers, whose level shift starts
+from a start replica at a higher current density and ramps over tens of
+milliseconds to the working level, so the lower corner sweeps down past the
+band instead of jumping. A 2 mVpp 100 Hz sine running through a 10 ms EN pulse
+leaves at most 0.017 mV of offset 1 s later (row restore_signal), where the
+earlier, sudden release left 42 to 81 times the input. The timer, its
+inverters, the detector's inverters and the EN inverter of the bias block are
+the channel's only logic. It has no clock, so the logic bench, reset test and
+digital flow of the sign-off do not apply.
 
-**Supply dips.** A pfet_01v8_hvt pull-up against a 1 Mohm res_high_po makes a
-supply detector that reads low below about 1.3 to 1.45 V, whether the bias runs
-or not. EN and the detector together empty the timers, so a dip of the supply
-with EN tied high, to 1.0 V for 100 us or to 0 V, runs the whole hold again, as
-EN does, and a slow supply ramp (1 s) ends its hold at 1.36 to 1.49 V with no
-offset left after it.
-
-**A restore with a signal running.** The release of the hold samples the input,
-as any AC-coupled amplifier does, but over the few milliseconds in which the
-gate line ramps, so the output starts with an offset of 42 to 81 times the
-input of that moment, with its sign (20 mV at tt and 38 to 40 mV at slow_cold
-with a 1 mVpp 100 Hz signal), which then decays with RPR times CF, 18 s at tt
-and 37 to 42 s at slow_cold. Where a clean baseline matters, EN should be
-pulsed while the electrodes carry no signal; `make overload_run` shows the case
-(Radsil sweeps, section 2).
+**Supply dips.** A pfet_01v8_hvt sense with its gate on VSS against a 2 Mohm
+res_high_po, with 1 Mohm more switched in once the supply is good, makes a
+supply detector that does not depend on the bias. It trips on a falling supply
+at 1.17 V to 1.41 V and lets go 80 to 100 mV higher, its sense node is filtered
+by a 4 pF MOS capacitor, and EN low opens its resistor, so it draws nothing
+then. A regulator droop to 1.52 V and 50 mVpp of ripple at 1.62 V restore
+nothing (row detector_ripple), while a dip to 1.0 V for 100 us or to 0 V runs
+the whole hold again, as EN does.
 
 ## 5 Building and testing
 
@@ -183,13 +188,14 @@ the project's sign-off tool.
 signoff judges every row of the specification over corners and mismatch, and
 the drawn blocks' DRC and LVS; its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that all that failed is listed in
-`signoff/pending`. Three configurations are judged:
+`signoff/pending`. Four configurations are judged:
 
 | Configuration | Kind | Judges |
 |---|---|---|
 | signoff/radsil.toml | models | every row of the specification and the channel's own rows, with the OTA, CMFB and pseudo-resistors extracted from their layout |
 | signoff/radsil_core.toml | analog | DRC, LVS and extraction of the three drawn blocks, and one row on each with its neighbours built from kit devices |
 | signoff/radsil_devices.toml | models | the rows that read devices by name (headroom, noise of the folding sinks), on the schematics |
+| signoff/radsil_detector.toml | models | the supply detector's trip at the process and resistor crossings at the ends of its range |
 
 Build the netlists and the layouts, and run the channel at typical:
 
@@ -241,9 +247,17 @@ figures, the overload ones from `scripts/overload.py` as for the transistors.
 
 ## 6 Open items
 
-`signoff/pending` lists what is not built or not met. It is empty: every row of
-the specification, every planted fault and every part of the plan is built,
-and every row is met.
+`signoff/pending` lists what is not built or not met. Every row that is built
+is met, and three parts stand open there: the eight-channel array with its
+shared bias, and the plan's rows swing (the CMFB's common-mode range at
+slow_cold) and cmrr_nominal (CMRR with the core extracted and no mismatch).
+
+Outside CI, `make crossings` on revision 46b7665 missed one row: rpr_low at
+the fs crossing at 1.62 V and 70 C, 9.2e11 ohm against 1e12 ohm, which still
+puts the lower corner near 0.4 Hz there (Radsil at the crossings of the
+ranges, section 4). The model releases the restore at once, where the
+transistors release it softly, so a signal running through a release leaves
+far more offset in the model than on the transistors (datasheet, section 8).
 
 ## 7 Documents
 
