@@ -221,7 +221,15 @@ restore_signal). The 100 Hz gain read 100 ms after EN rises is 40.10 dB to
 40.28 dB (row restore_gain), above the passband gain of 39.94 dB, while the
 soft release still runs.
 
-@OVERLOAD@
+Without an EN pulse a 200 mV electrode step leaves its charge on the summing
+nodes, and the balanced pairs discharge it slowly: at 20 s the differential
+output still carries 50 mV at tt and 105 mV at slow_cold, and at slow_cold the
+100 Hz gain takes 7.75 s to return within 1 % (make overload_run on revision
+46b7665, core extracted, Radsil sweeps, section 2). A 10 ms EN pulse after the
+step clears it: the gain is back within 0.25 s and the offset stays within
+1.6 mV, with the 1 mV peak-to-peak sine of that run running through the
+release. EN should therefore be pulsed after every electrode step or
+overload.
 
 8 Model
 =======

@@ -470,3 +470,14 @@ the fs crossing only to 9.2e11 ohm, still under the 1e12 ohm of rpr_low (make
 crossings on revision 46b7665), which puts the lower corner near 0.4 Hz there.
 The cause of the weak response at fs was not found. The miss is listed in
 Radsil at the crossings of the ranges, section 4.
+
+7.15 Slow recovery from a step without EN
+-----------------------------------------
+The balanced pairs' current saturates as the voltage across a chain grows, so
+the charge that a 200 mV electrode step leaves on the summing nodes drains
+slowly. Without an EN pulse the output still carries 50 mV at tt and 105 mV at
+slow_cold 20 s after the step, and the gain takes 7.75 s to recover at
+slow_cold (make overload_run on revision 46b7665, core extracted). The one-way
+elements drained it in under a second. No fix was made: a 10 ms EN pulse
+clears the step in 0.25 s, and the datasheet asks for one after every step or
+overload.

@@ -7,11 +7,15 @@ specification leave out. These are common-mode rejection under each kind of
 mismatch alone, recovery from a 200 mV electrode step over 20 s, the output
 baseline under an R-wave-like pulse train at 70 C, and slow supply ramps. Each
 condition has a make target, whose configuration in ``sweeps/`` includes the
-sign-off configuration and adds corners or benches only. Every figure below
-comes from the transistor schematics of all blocks, with their estimated wire
-loads, in one run of the make target of its section on 2026-12-23 at revision
-54cff50, which ``git describe --always --dirty`` gave clean. Each target keeps
-its runs, its log and its summary in ``build/sweeps/NAME``.
+sign-off configuration and adds corners or benches only. The figures of
+sections 2 and 3 come from one run of each make target on 2026-12-23 at
+revision 46b7665, with the OTA, the CMFB and the pseudo-resistors extracted;
+the tree held changes to documents only. Those of sections 1 and 4 come from
+the transistor schematics of all blocks, with their estimated wire loads, in
+one run of each make target on 2026-12-23 at revision 54cff50, which ``git
+describe --always --dirty`` gave clean, before the pseudo-resistors became
+balanced pairs; they were not rerun. Each target keeps its runs, its log and
+its summary in ``build/sweeps/NAME``.
 
 1 Common-mode rejection under split mismatch
 ============================================
@@ -131,51 +135,46 @@ gain_before. Its resolution is one window (50 ms).
 -----------------
 
 The figures of sections 2.2 to 2.4 come from the run of ``make overload_run``
-at revision 54cff50, on the transistor schematics. Every run
-settled, and the table counts the times from the step.
+on revision 46b7665, in a tree whose only changes were to documents, with the
+OTA, the CMFB and the balanced pseudo-resistors extracted. Every run settled,
+and the table counts the times from the step.
 
 =========  =====  =================  ============  =================
 Corner     pulse  gain_before (V/V)  settle_s (s)  gain_final (V/V)
 =========  =====  =================  ============  =================
-tt         0      99.35              0.55          99.30
-tt         1      99.35              0.15          99.34
-slow_cold  0      99.35              0.30          99.32
-slow_cold  1      99.35              0.15          99.33
+tt         0      99.29              0.30          99.35
+tt         1      99.29              0.25          99.29
+slow_cold  0      99.29              7.75          99.39
+slow_cold  1      99.29              0.25          99.29
 =========  =====  =================  ============  =================
+
+Without the EN pulse the gain is back within 1% after 0.30 s at tt but only
+after 7.75 s at slow_cold, because the outputs are pushed far from their
+working level by the step's charge on the summing nodes (section 2.3).
 
 2.3 Offset after a release
 --------------------------
 
-A release samples the input at that instant, so the output starts with an
-offset of the closed-loop gain times the input at the release, with opposite
-sign, and then decays with RPR times CF. The table gives the last release of
-each run, which is the power-up release without the pulse and the release after
-the pulse with it.
+A release samples the input, so the output starts with an offset of a ratio
+times the input at the release, and then decays with RPR times CF. The table
+gives the last release of each run, which is the power-up release without the
+pulse and the release after the pulse with it.
 
-=========  =====  ==========  =============  ==========  ======  =======  ============  ==========
-Corner     pulse  release_s   vin (uV)       vos (mV)    ratio   tau_s    expected at   vos_end_mv
-                                                                          20 s (mV)
-=========  =====  ==========  =============  ==========  ======  =======  ============  ==========
-tt         0      0.0219      459.3          20.48       44.6    18.06    none          1.54
-tt         1      1.1369      -465.6         -19.63      42.2    17.96    -6.89         -6.95
-slow_cold  0      0.0229      487.7          39.71       81.4    41.50    none          41.38
-slow_cold  1      1.1379      -484.9         -38.18      78.7    37.13    -23.02        -23.01
-=========  =====  ==========  =============  ==========  ======  =======  ============  ==========
+=========  =====  ==========  =============  ==========  ======  =======
+Corner     pulse  release_s   vin (uV)       vos (mV)    ratio   tau_s
+=========  =====  ==========  =============  ==========  ======  =======
+tt         0      0.0106      179.8          -1.51       -8.4    0.92
+tt         1      1.1255      -148.5         1.54        -10.4   none
+slow_cold  0      0.0111      317.3          -1.32       -4.1    0.52
+slow_cold  1      1.1261      -313.9         1.35        -4.3    none
+=========  =====  ==========  =============  ==========  ======  =======
 
-The release now samples the input over part of the gate ramp of the hold,
-which lasts 6 to 11 ms, so the sampled offset is 42 to 45 times the input at
-tt and 79 to 81 times at slow_cold, against the gain of 99.3 V/V, and it has
-the sign of the input. After the pulse the offsets decay to within 0.06 mV of
-the value that the fit predicts. The time constants, 18 s at tt and 37 to
-42 s at slow_cold, follow the pseudo-resistance (4.2e13 to 6.0e13 ohm at tt
-and 6.1e13 to 9.1e13 ohm at slow_cold in the two directions, pseudores bench
-on the same revision) times CF. Without the pulse the fit covers only the
-second between the power-up release and the step.
-
-An offset right after a release is above the specification's offset limit of
-20 mV at slow_cold, and at 20 s it is still 23 mV there after the pulse and
-41 mV without it. The offset row itself is judged at DC, and these are
-transients.
+The soft release samples 4 to 10 times the input with the opposite sign, where
+the sudden release of revision 54cff50 took 42 to 81 times with its sign. With
+the pulse the offset after the release stays within 1.6 mV and falls to
+0.4 mV or less by 20 s, so the fit finds no decay and gives no tau_s. Without
+the pulse the fit covers only the second between the power-up release and the
+step.
 
 The table gives the differential output DC at later times, from the windows of
 the same runs.
@@ -183,16 +182,19 @@ the same runs.
 =========  =====  ========  ========  ========  =========  =========
 Corner     pulse  1.15 s    2 s       5 s       10 s       19.95 s
 =========  =====  ========  ========  ========  =========  =========
-tt         0      336.5     182.4     66.9      18.1       1.5
-tt         1      -19.6     -18.7     -15.8     -11.9      -7.0
-slow_cold  0      397.1     282.4     170.7     99.7       41.4
-slow_cold  1      -38.2     -37.3     -34.5     -30.2      -23.0
+tt         0      1059.2    879.3     576.9     265.3      49.8
+tt         1      -1.5      -0.1      -0.2      -0.3       -0.4
+slow_cold  0      877.0     786.4     641.8     398.9      105.2
+slow_cold  1      -1.1      -0.0      -0.1      -0.1       -0.1
 =========  =====  ========  ========  ========  =========  =========
 
-Without the EN pulse the gain returns within 1% in well under a second, but the
-summing nodes keep the charge of the step, and the output still carries 1.5 mV
-(tt) and 41 mV (slow_cold) at 20 s. With the pulse, the offset is that of the
-sampled sine, which decays with the time constants above.
+Without the EN pulse the summing nodes keep the charge of the step, and the
+balanced pairs discharge it slowly: their current saturates as the voltage
+across a chain grows, where the one-way elements of revision 54cff50 conducted
+more the further the step drove them. The output still carries 0.9 V to 1.1 V
+of DC at 1.15 s and 50 mV (tt) and 105 mV (slow_cold) at 20 s, against 1.5 mV
+and 41 mV on revision 54cff50. A 10 ms EN pulse clears it, and should follow
+every electrode step or overload.
 
 2.4 Output at 20 s
 ------------------
@@ -202,11 +204,12 @@ The table gives the differential and common-mode output over the last window.
 =========  =====  ====================  ==================
 Corner     pulse  OUTP - OUTN (mV)      common mode (V)
 =========  =====  ====================  ==================
-tt         0      1.54                  0.7007
-tt         1      -6.95                 0.7020
-slow_cold  0      41.38                 0.6901
-slow_cold  1      -23.01                0.6923
+tt         0      49.81                 0.7013
+tt         1      -0.39                 0.7031
+slow_cold  0      105.20                0.6935
+slow_cold  1      -0.09                 0.6935
 =========  =====  ====================  ==================
+
 
 3 Baseline under an R-wave train
 ================================
@@ -346,7 +349,11 @@ benches, on the parameters that the model bench extracted at tt and
 slow_cold, on revision 9c580cb. The transistor figures come from ``make
 overload_run`` on the same revision (core extracted), from the startup bench
 at tt on revision 18d36bd, and from the restore bench of the curve runs on
-revision 8028c15 (Radsil datasheet, section 5).
+revision 8028c15 (Radsil datasheet, section 5). This comparison was not rerun
+after the pseudo-resistors became balanced pairs with a soft release, so it
+describes the one-way elements of those revisions. The model still releases
+the restore at once and has no element current that saturates, so on revision
+46b7665 it would miss the slower recovery without the EN pulse of section 2.
 
 =========================  =========  ===========  =========  ===========
 Figure                     Model tt   Transistors  Model      Transistors

@@ -132,6 +132,9 @@ The bias block sinks 1.0 uA (ib_ota), 1.0 uA (ib_cmfb) and 0.1 uA (ib_pr) at
 
 ## 4 Design notes
 
+The figures of this section come from the CI run of section 2, with the core
+extracted, unless a sentence names another run.
+
 **Input pair.** The pair is sky130_fd_pr__pfet_01v8_lvt, the low-threshold
 flavour of the kit's 1.8 V pfet, not the standard pfet_01v8. The standard
 device needs a VSG of 0.9 V to 1.1 V at these currents, so with its gate at the
@@ -166,7 +169,8 @@ from a start replica at a higher current density and ramps over tens of
 milliseconds to the working level, so the lower corner sweeps down past the
 band instead of jumping. A 2 mVpp 100 Hz sine running through a 10 ms EN pulse
 leaves at most 0.017 mV of offset 1 s later (row restore_signal), where the
-earlier, sudden release left 42 to 81 times the input. The timer, its
+earlier, sudden release left 42 to 81 times the input (make overload_run on
+revision 54cff50, schematics). The timer, its
 inverters, the detector's inverters and the EN inverter of the bias block are
 the channel's only logic. It has no clock, so the logic bench, reset test and
 digital flow of the sign-off do not apply.
@@ -258,6 +262,11 @@ puts the lower corner near 0.4 Hz there (Radsil at the crossings of the
 ranges, section 4). The model releases the restore at once, where the
 transistors release it softly, so a signal running through a release leaves
 far more offset in the model than on the transistors (datasheet, section 8).
+Without an EN pulse the balanced pairs drain the charge of a 200 mV electrode
+step slowly, so 20 s later the output still carries 50 mV at tt and 105 mV at
+slow_cold (make overload_run on revision 46b7665, core extracted, Radsil
+sweeps, section 2). A 10 ms EN pulse clears it, and the datasheet asks for one
+after every step or overload.
 
 ## 7 Documents
 
