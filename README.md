@@ -156,8 +156,12 @@ So each pair sees the same gate drive whichever way its output moves, its
 current is odd in the voltage across it, and RPR follows process and
 temperature. The chain saturates only as tanh(V / 2nUT) with 2nUT near 0.3 V,
 and a 5 mV, 40 ms R wave leaves at most 1.84 mV of baseline beyond a linear
-high-pass's at 70 C (row rwave_nonlinear). No junction on a summing node is
-reverse biased, and the gate network hangs on VOCM, so it loads neither output
+high-pass's at 70 C (row rwave_nonlinear). The one junction on each summing
+node, the drain of the last element in its pair's well, is reverse biased by
+at most 0.1 uV at 70 C with 200 mV of electrode DC (the operating point of the
+offset bench at the three corners on the netlists of the CI run, read by a
+copy of the deck outside the project). The gate network hangs on VOCM, so it
+loads neither output
 (more than 3e14 ohm from 0.45 V to 1.26 V).
 
 **Restore, hold and soft release.** With EN low a switch on each pair's gate
