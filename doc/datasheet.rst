@@ -206,7 +206,8 @@ peak-to-peak of 1 kHz ripple and a 100 mV, 1 ms droop from 1.62 V), while a dip
 to 1.0 V for 100 us restores the channel. Its sense node is filtered, so the
 restore line rises 10 us to 12 us after the supply reaches 1.0 V (dip bench,
 sign-off, 46b7665). It draws about 0.5 uA with EN high and nothing with
-EN low (a channel deck outside the project, tt). The dips of the sign-off are
+EN low (a channel deck outside the project on the schematics, tt, revision
+1cae90d). The dips of the sign-off are
 to 1.0 V for 100 us and to 0 V for 100 us and 1 ms.
 
 7 A restore with a signal running

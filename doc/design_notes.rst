@@ -356,8 +356,9 @@ one pulse at tt, 70 C). Each half is now six back-to-back pairs. Each pair has
 its well and sources on its own midpoint and its gate driven from that
 midpoint by a follower and a diode (0.42/20 um) carrying a PTAT sink current,
 so the current is odd in the voltage across the pair. The baseline shift
-beyond a linear high-pass is 0.45 mV to 1.16 mV at 70 C (pulse bench), and the
-THD of 5 mVpp is 0.028 % at 1 Hz at worst (thd bench).
+beyond a linear high-pass is at most 1.84 mV at 70 C, and the THD of 5 mVpp
+is at most 0.037 % at 1 Hz (pulse and thd benches, core extracted, in
+``.ci/run`` on revision 46b7665).
 
 7.2 A starved follower diode at fast_hot
 ----------------------------------------
@@ -380,7 +381,8 @@ capacitor at 13 V/s, far faster than the soft release needs (the same deck,
 tt). The ramp current is now divided by
 a wide diode (80/1 um) into two 0.5/16 um devices in series, which gives the
 e-folding time of RPR of 18 ms to 26 ms from the start of the ramp to the
-14 Hz point (the same deck, all corners).
+14 Hz point (the same deck, all corners, with the 20 um elements of that
+revision).
 
 7.5 Midpoints pumped at the release
 -----------------------------------
@@ -400,8 +402,8 @@ measures at 10 mV, where the current is far above that floor.
 -------------------------------------------------------------
 .noise gave each half about a twentieth of 4kT/RPR at fast_hot, because the
 elements sit at zero bias. The noise bench now measures RPR and CIN on a probe
-block at the same corner and adds 4kT/RPR of both halves through CIN, 0.18 to
-0.41 uVrms (noise bench, all corners).
+block at the same corner and adds 4kT/RPR of both halves through CIN, 0.15 to
+0.33 uVrms (noise bench, core extracted, in ``.ci/run`` on revision 46b7665).
 
 7.8 A hold of 20 ms with one timer
 ----------------------------------
@@ -418,9 +420,10 @@ against 2 Mohm moves the falling trip to 1.17 V to 1.41 V over the 30
 combinations (a block deck outside the project), and a second 1 Mohm, shorted
 while the supply is low, gives 80 mV to 100 mV of hysteresis. A 0.42 um wide
 hvt sense has no model at ss, as in 3.4. The trip is 1.17 V to 1.41 V at the
-corners and at the process and resistor crossings (detector bench), and the
-detector draws 0.53 uA, 0.1 pA with EN low (a channel deck outside the
-project, tt).
+corners and at the process and resistor crossings (detector bench, core
+extracted, in ``.ci/run`` on revision 46b7665), and the detector draws
+0.53 uA, 0.1 pA with EN low (a channel deck outside the project on the
+schematics, tt, revision 1cae90d).
 
 7.10 A start replica sink 42 mV from triode
 -------------------------------------------
