@@ -8,6 +8,7 @@ CELLS    := radsil_ota radsil_cmfb radsil_capfb radsil_pseudores radsil_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := radsil_ota radsil_cmfb radsil_pseudores
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+WELLS    := build/wells/radsil_pseudores.spice
 PICTURES := $(DRAWN:%=doc/layout_%.png)
 CONFIG   := signoff/radsil.toml
 CORNER   ?= tt
@@ -26,12 +27,13 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
         crossings cmrr_split overload_run offset_rwave slow_ramp datasheet plots \
         model_params model_compare model_record
 .DELETE_ON_ERROR:
+.PRECIOUS: build/wells/%_flat.ext
 
 all: netlist layout
 
 netlist: $(NETLISTS)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(WELLS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(XSCHEM_HOME)/.xschem build/xschem
@@ -53,6 +55,19 @@ build/layout/%.gds: layout/%.tcl
 	    || { tail -n 30 $*.log; exit 1; }
 	@! grep -n "^Error" build/layout/$*.log || { echo "magic stopped on an error in $<"; rm -f $@; exit 1; }
 	@test -s $@ || { tail -n 30 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+
+# The kit's n-well diode on every well of the drawn pseudo-resistor block,
+# named through the channel benches' hierarchy (xdut.xloop.xpr), from a flat
+# extraction of its layout; the wells bench adds it to the channel.
+build/wells/%_flat.ext: build/layout/%.gds scripts/wells.tcl
+	@mkdir -p build/wells
+	cd build/wells && CELL=$* $(MAGIC) $(CURDIR)/scripts/wells.tcl > $*.log 2>&1 < /dev/null \
+	    || { tail -n 30 $*.log; exit 1; }
+	@test -s $@ || { tail -n 30 build/wells/$*.log; echo "magic wrote no extraction of $*"; exit 1; }
+
+build/wells/%.spice: build/wells/%_flat.ext build/xschem/%.spice scripts/well_diodes.py
+	$(PYTHON) scripts/well_diodes.py $< build/xschem/$*.spice $@ --prefix xdut.xloop.xpr. \
+	    --model $(PDK_ROOT)/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
 
 # pictures of the drawn blocks for the documents, from the built GDS
 pictures: $(PICTURES)

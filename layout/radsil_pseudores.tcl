@@ -402,6 +402,10 @@ foreach {half s out sum} {p -1 outn sp n 1 outp sn} {
         viastack [ringx $fol [expr {-$s}]] $yr
         m3 [ringx $fol [expr {-$s}]] $yr [expr {$s * $xJog}] $yr
 
+        # the two wells named, for their diodes to the substrate
+        pin m$k$half metal2 [ringx $ea [expr {-$s}]] [geom $ea cy]
+        pin f$k$half metal3 [ringx $fol [expr {-$s}]] $yr
+
         # follower drain and switch source to vss, switch gate to rst
         riser [strip $fol $in] $yr [stagey $j vss]
         riser [ringx $sw $s] $yr [stagey $j vss]
@@ -625,6 +629,7 @@ via1 [geom xmf0 cx] [gatey xmf0 1] h
 # fref from XMPA0 lands on the ring
 set y [geom xmd0r cy]
 viastack [ringx xmd0r -1] $y
+pin fref metal3 [ringx xmd0r -1] $y
 m3 [ringx xmd0r -1] $y 3.0 $y
 via3 3.0 $y
 m4 3.0 [geom xmpa0 cy] 3.0 $y

@@ -526,3 +526,29 @@ def test_thd_with_a_hold_under_the_sine_is_void(tmp_path):
     figures = run_bench(tmp_path, "thd", SETTLED + ".param flow=0.01 a2=4 trearm=2")
     assert figures["thd_1hz_pct"] == 1e6
     assert figures["thd_10hz_pct"] == pytest.approx(0.5, rel=0.02)
+
+
+def run_wells(tmp_path, wells):
+    """The wells bench on the stand-in, with a wells include written here."""
+    standin = (STANDINS / "channel.spice").read_text() + (STANDINS / "loop.spice").read_text()
+    deck = prepare(tmp_path, "wells", standin, "")
+    if wells is not None:
+        (tmp_path / "build" / "wells").mkdir(parents=True)
+        (tmp_path / "build" / "wells" / "radsil_pseudores.spice").write_text(wells)
+    return deck
+
+
+def test_wells_gain_and_offset(tmp_path):
+    # a diode on a node of the stand-in's hierarchy, which loads nothing
+    deck = run_wells(tmp_path, ".model dw d is=1e-15\n"
+                               "dwell_m1p 0 xdut.xloop.xpr.m1p dw area=114 pj=54.3\n")
+    figures = dict(simulate(deck))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(bandpass(100)), abs=0.01)
+    assert figures["vos_out_mv"] == pytest.approx(VOS * 1e3, rel=1e-3)
+
+
+def test_wells_without_its_include_gives_no_figure(tmp_path):
+    deck = run_wells(tmp_path, None)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                         capture_output=True, text=True, timeout=300)
+    assert "gain_db" not in run.stdout
