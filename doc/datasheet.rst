@@ -94,6 +94,15 @@ slow_cold  ss       1.62        0                high
 fast_hot   ff       1.98        70               low
 =========  =======  ==========  ===============  ===================
 
+The extracted netlist holds no reverse current of the n-wells to the
+substrate. With the kit's n-well diode on every well of the pseudo-resistor
+block, the wells' current pulls the summing nodes down when hot. The 100 Hz
+gain is then 39.27 dB at tt, 38.28 dB at tt and 37 C, 29.94 dB at tt and
+70 C, and 20.79 dB at fast_hot, so the gain rows of section 4 hold on the
+transistors with that current only below about 37 C (wells bench,
+``signoff sim`` on revision bf364f7, core extracted). No fix is in the
+circuit.
+
 4 Results
 =========
 

@@ -484,3 +484,63 @@ slow_cold (make overload_run on revision 46b7665, core extracted). The one-way
 elements drained it in under a second. No fix was made: a 10 ms EN pulse
 clears the step in 0.25 s, and the datasheet asks for one after every step or
 overload.
+
+8 Leakage of the pseudo-resistor wells
+======================================
+
+8.1 Summing nodes pulled down from 37 C on
+------------------------------------------
+Each element pair sits in an n-well tied to its midpoint, and the well's
+reverse current to the substrate can only come from the output along the
+chain. A balanced pair passes at most its saturation current away from its
+midpoint, so the pair next to the output must carry the leakage of the five
+wells beyond it. Magic's extraction gives a well its capacitance and no
+junction, so no netlist carried that current. The wells bench adds the kit's
+n-well diode (sky130_fd_pr__model__parasitic__diode_ps2nw) on every well inside
+the block, with the drawn area and edge. A pair's well of 114 um2 and 54.3 um
+leaks 0.46 fA at 27 C, 7.1 fA at 45 C and 205 fA at 70 C at 0.7 V (the card
+alone in ngspice).
+
+With the diodes the summing nodes fall and the 100 Hz gain is 20.79 dB at
+fast_hot, 39.27 dB at tt and 39.92 dB at slow_cold. At tt it is 38.28 dB at
+37 C, 36.89 dB at 45 C and 29.94 dB at 70 C, and at slow_cold's process and
+supply 37.11 dB at 70 C. The collapse is common to both halves, so the DC
+offset stays under 0.002 mV (wells bench, ``signoff sim`` on revision
+bf364f7, core extracted).
+
+No fix has been found. Three attempts were run on copies of the ac, wells
+and pulse benches' run folders at 70 C, outside the project, with the
+extracted netlist of the block edited as below and the kit's diode on every
+well that an attempt left inside the block.
+
+1. Element wells on the pair's follower source fk, which the follower's
+   current source feeds from VDD. The well current no longer passes an
+   element, but the elements' sources and drains are then reverse biased by
+   about 0.2 V, and the kit's lvt 0.42/10 um element leaks 24 fA from its two
+   junctions at ff and 70 C (one device alone). At fast_hot the summing nodes
+   rise to 1.83 V and the gain is -7.7 dB, and 0.34 dB with the replica and
+   start replica wells moved to their follower node too. The figures are the
+   same without the well diodes.
+2. Element wells on an ideal buffer of mk with an offset. An offset common to
+   every well of both halves moves the summing nodes by 27 mV per mV at
+   fast_hot, and 10 mV collapses the chain. Offsets of +0.5 mV and -0.5 mV on
+   the two halves give 27 mV of differential output offset, and 1 mV gives
+   54 mV. Two lvt 4/4 um followers at equal currents differ by -5 mV with a
+   sigma of 3.8 mV (40 mismatch draws, ff, 70 C), so no buffer of this kind
+   comes near the 0.3 mV needed.
+3. Every element well of a half on that half's output, which the OTA drives.
+   The DC state is restored (39.93 dB at fast_hot and at tt, 70 C). The
+   junctions at the summing end then see the output swing, and a 5 mV pulse
+   leaves 16.7 mV of nonlinear baseline at fast_hot and 32.6 mV at tt, 70 C
+   (pulse bench, limit 5 mV, 1.84 mV and 0.19 mV on the present circuit).
+
+At fast_hot the first pair passes about 55 fA away from its midpoint. With a
+current sink on each of the five midpoints beyond it and no well diode, 10 fA
+each leave the gain at 39.92 dB and 12 fA collapse it (wells bench copy). Any
+current into or out of a chain node shows at the summing node through the
+chain's resistance (RPR 6.8e12 ohm at fast_hot). A chain that carried 1.2 pA
+of well current a half needs about 20 times less resistance at fast_hot. The
+lower corner would then hold only with about 20 times the feedback
+capacitance, and the nonlinear baseline of a pulse, which scales with the
+chain's current over the feedback capacitance, would need the same. The row
+wells_gain stays listed in signoff/pending with 20.79 dB.

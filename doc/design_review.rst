@@ -743,3 +743,28 @@ slow_cold and fast_hot.
      - Rows rpr_low, rpr_high and restore_offset: 6.8e12 ohm, 1.9e13 ohm and
        1.41 mV at worst.
      - Met.
+
+9 Leakage of the pseudo-resistor wells
+======================================
+
+The case below came from a review of the landed channel with the kit's n-well
+diode added on the pseudo-resistor wells. Its figures come from the wells
+bench (``signoff sim`` on revision bf364f7, core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 22 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - The wells' current crosses pairs in their limited direction, so the
+       gain falls from 37 C on (20.79 dB at fast_hot).
+     - Blocks gain when hot.
+     - None in three attempts (design notes, section 8).
+     - Row wells_gain.
+     - Open, listed.

@@ -255,10 +255,18 @@ figures, the overload ones from `scripts/overload.py` as for the transistors.
 
 ## 6 Open items
 
-`signoff/pending` lists what is not built or not met. Every row that is built
-is met, and three parts stand open there: the eight-channel array with its
-shared bias, and the plan's rows swing (the CMFB's common-mode range at
-slow_cold) and cmrr_nominal (CMRR with the core extracted and no mismatch).
+`signoff/pending` lists what is not built or not met. Three parts stand open
+there: the eight-channel array with its shared bias, and the plan's rows swing
+(the CMFB's common-mode range at slow_cold) and cmrr_nominal (CMRR with the
+core extracted and no mismatch).
+
+One built row is missed: wells_gain, the 100 Hz gain with the kit's n-well
+diode on every well of the pseudo-resistor block, which no extracted netlist
+carries. The wells' reverse current must cross the element pairs in their
+limited direction, and the summing nodes fall from about 37 C on. The gain is
+20.79 dB at fast_hot and 38.28 dB at tt, 37 C (wells bench, `signoff sim` on
+revision bf364f7, core extracted). Three attempts at a fix missed other rows
+(Radsil design notes, section 8), and none is in the circuit.
 
 Outside CI, `make crossings` on revision 46b7665 missed one row: rpr_low at
 the fs crossing at 1.62 V and 70 C, 9.2e11 ohm against 1e12 ohm, which still
