@@ -65,9 +65,10 @@ vss   supply     Ground and substrate.
 
 The channel is specified and simulated under the conditions below. The supply
 and temperature ranges are those of the specification's corners, and the
-others are the conditions of every channel testbench. The current into the
-gate-bias replica from VOCM is the one that the pseudo-resistor bench printed
-(replica_na) in the sign-off run of section 4.
+others are the conditions of every channel testbench. The VOCM current is the
+whole current of the pseudo-resistor block from VOCM (replica_na of the
+pseudo-resistor bench at tt, slow_cold and fast_hot, ``signoff sim`` on
+revision 458ae42, core extracted), which the gate-bias replicas draw.
 
 ==========================  ===============================================
 Condition                   Value
@@ -76,8 +77,9 @@ Supply VDD                  1.62 V to 1.98 V, 1.8 V typical
 Temperature                 0 C to 70 C
 Electrode DC                up to 200 mV differential (1.0 V and 0.8 V)
 Electrode source impedance  10 kohm in series with each electrode
-Load                        5 pF from each output to ground
-VOCM                        0.7 V, supplying 21 nA to 50 nA
+Load                        at least 5 pF from each output to ground,
+                            which compensates the common-mode loop
+VOCM                        0.7 V, supplying 50 nA to 111 nA
 EN                          driven to VDD or VSS through 1 kohm
 ==========================  ===============================================
 
@@ -188,22 +190,30 @@ with EN tied high run the same hold as EN does.
 The table gives the figures of the restore, the hold and the detector, from
 the sign-off run of section 4 unless the Run column says otherwise.
 
-========================================  =====================  ===========================
-Figure                                    Value                  Run
-========================================  =====================  ===========================
-Summing node to output with EN low        16 Mohm to 57 Mohm     sign-off, 46b7665
-Hold after EN rises                       7.5 ms to 11.0 ms      sign-off, 46b7665
-Hold after a supply dip, EN high          7.5 ms to 11.1 ms      sign-off, 46b7665
-Bias and output common mode settled       in at most 82 us       sign-off, 46b7665
-Output common-mode error at the release   at most 14.4 mV        sign-off, 46b7665
-Offset after a 200 mV step and EN pulse   at most 1.41 mV        sign-off, 46b7665
-The same under mismatch at 70 C           at most 2.55 mV        sign-off, 46b7665
-Offset 1 s after EN, 100 Hz sine running  at most 0.017 mV       sign-off, 46b7665
-Phase margins while held                  70.3 deg and 71.9 deg  sign-off, 46b7665
-Detector trip, supply falling             1.221 V to 1.349 V     sign-off, 46b7665
-Detector trip at the crossings            1.165 V to 1.408 V     detector crossings, 46b7665
-Detector hysteresis                       83 mV to 103 mV        both runs, 46b7665
-========================================  =====================  ===========================
+==================================================  =====================  ===========================
+Figure                                              Value                  Run
+==================================================  =====================  ===========================
+Summing node to output with EN low                  16 Mohm to 57 Mohm     sign-off, 46b7665
+Hold after EN rises                                 7.5 ms to 11.0 ms      sign-off, 46b7665
+Hold after a supply dip, EN high                    7.5 ms to 11.1 ms      sign-off, 46b7665
+Bias and output common mode settled                 in at most 82 us       sign-off, 46b7665
+Output common-mode error at the release             at most 14.4 mV        sign-off, 46b7665
+Offset 100 ms after EN rises, after a 200 mV step   at most 1.41 mV        sign-off, 46b7665
+The same under mismatch at 70 C                     at most 2.55 mV        sign-off, 46b7665
+Offset 1 s after EN, 100 Hz sine running            at most 0.017 mV       sign-off, 46b7665
+Phase margins while held                            70.3 deg and 71.9 deg  sign-off, 46b7665
+Detector trip, supply falling                       1.221 V to 1.349 V     sign-off, 46b7665
+Detector trip at the crossings                      1.165 V to 1.408 V     detector crossings, 46b7665
+Detector hysteresis                                 83 mV to 103 mV        both runs, 46b7665
+==================================================  =====================  ===========================
+
+Both offset rows are read 100 ms after EN rises, while the soft release still
+runs. Under mismatch the offset then grows for a while before it decays to the
+DC offset, so it can exceed these figures. At tt and 70 C the worst sample
+reads 2.6 mV at 0.1 s, 6.5 mV at 0.5 s, 7.5 mV at 0.8 s and 7.3 mV at 1.2 s,
+and three other samples 3.8 mV to 6.0 mV at 1.2 s (restore bench extended to
+1.2 s, samples 4, 6, 9 and 12 of its mismatch run, revision 458ae42, core
+extracted).
 
 The detector is built to trip on the falling supply between 1.10 V and 1.50 V
 at every combination of process, resistor corner and temperature. The
