@@ -26,7 +26,7 @@ MODEL = """* a model file written for the tests
 
 
 def test_areas_and_edges_in_um():
-    wells = well_diodes.read_wells((CASES / "block.ext").read_text())
+    wells = well_diodes.read_wells((CASES / "block_ext.txt").read_text())
     assert sorted(wells) == ["fx", "m1p", "vdd"]
     assert wells["m1p"] == pytest.approx((113.97, 54.3), rel=1e-4)
     assert wells["fx"] == pytest.approx((4.0, 8.0))
@@ -39,7 +39,7 @@ def test_ports_with_their_plus_lines():
 def test_a_diode_on_each_inner_well_only(tmp_path):
     (tmp_path / "model.spice").write_text(MODEL)
     out = tmp_path / "wells.spice"
-    status = well_diodes.main([str(CASES / "block.ext"), str(CASES / "block.spice"), str(out),
+    status = well_diodes.main([str(CASES / "block_ext.txt"), str(CASES / "block.spice"), str(out),
                                "--model", str(tmp_path / "model.spice"), "--prefix", "x.y."])
     assert status == 0
     text = out.read_text()
@@ -54,10 +54,10 @@ def test_a_diode_on_each_inner_well_only(tmp_path):
 
 
 def run_broken(tmp_path, ext):
-    (tmp_path / "block.ext").write_text(ext)
+    (tmp_path / "block_ext.txt").write_text(ext)
     (tmp_path / "model.spice").write_text(MODEL)
     return subprocess.run([sys.executable, str(ROOT / "scripts" / "well_diodes.py"),
-                           str(tmp_path / "block.ext"), str(CASES / "block.spice"),
+                           str(tmp_path / "block_ext.txt"), str(CASES / "block.spice"),
                            str(tmp_path / "out.spice"), "--model", str(tmp_path / "model.spice"),
                            "--prefix", "x."], capture_output=True, text=True)
 
@@ -72,7 +72,7 @@ def run_broken(tmp_path, ext):
                          or '"sp"' in l) + "\n", "no well outside"),
 ])
 def test_broken_extractions_fail(tmp_path, change, message):
-    run = run_broken(tmp_path, change((CASES / "block.ext").read_text()))
+    run = run_broken(tmp_path, change((CASES / "block_ext.txt").read_text()))
     assert run.returncode == 1
     assert message in run.stderr
     assert not (tmp_path / "out.spice").exists()
@@ -80,7 +80,7 @@ def test_broken_extractions_fail(tmp_path, change, message):
 
 def test_a_model_file_without_the_card_fails(tmp_path):
     (tmp_path / "model.spice").write_text(".model other d\n")
-    status = well_diodes.main([str(CASES / "block.ext"), str(CASES / "block.spice"),
+    status = well_diodes.main([str(CASES / "block_ext.txt"), str(CASES / "block.spice"),
                                str(tmp_path / "out.spice"), "--model",
                                str(tmp_path / "model.spice"), "--prefix", "x."])
     assert status == 1
