@@ -509,9 +509,10 @@ offset stays under 0.002 mV (wells bench, ``signoff sim`` on revision
 bf364f7, core extracted).
 
 No fix has been found. Three attempts were run on copies of the ac, wells
-and pulse benches' run folders at 70 C, outside the project, with the
-extracted netlist of the block edited as below and the kit's diode on every
-well that an attempt left inside the block.
+and pulse benches' ``signoff sim`` run folders of revision bf364f7 at 70 C
+(core extracted), outside the project, with the extracted netlist of the
+block edited as below and the kit's diode on every well that an attempt left
+inside the block.
 
 1. Element wells on the pair's follower source fk, which the follower's
    current source feeds from VDD. The well current no longer passes an
@@ -536,7 +537,7 @@ well that an attempt left inside the block.
 
 At fast_hot the first pair passes about 55 fA away from its midpoint. With a
 current sink on each of the five midpoints beyond it and no well diode, 10 fA
-each leave the gain at 39.92 dB and 12 fA collapse it (wells bench copy). Any
+each leave the gain at 39.92 dB and 12 fA collapse it (wells bench copy, same run). Any
 current into or out of a chain node shows at the summing node through the
 chain's resistance (RPR 6.8e12 ohm at fast_hot). A chain that carried 1.2 pA
 of well current a half needs about 20 times less resistance at fast_hot. The
